@@ -44,7 +44,14 @@ xregulator vdda_regulator 0 vref en ph ps sink r0 r1 r2 r3 r4 vcmp regulator
 vx x_source 0 dc 0 pulse(0 0.67 {period/2+0.45n} 100p 100p {period/2-0.25n} {period})
 rx x_source x 10
 xdivider x 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=25 m=25
-xarray vcmp array_ground x c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 cmp_array
+* span code 1, nominal
+vspan_low span_low 0 0
+vspan_high span_high 0 {vdd}
+xspan0 span_high 0 0 vdda vdda span0 sky130_fd_sc_hd__buf_1
+xspan1 span_low 0 0 vdda vdda span1 sky130_fd_sc_hd__buf_1
+xspan0_b span_high 0 0 vdda vdda span0_b sky130_fd_sc_hd__inv_1
+xspan1_b span_low 0 0 vdda vdda span1_b sky130_fd_sc_hd__inv_1
+xarray vcmp array_ground x span0 span1 span0_b span1_b c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 cmp_array
 varray array_ground 0 0
 
 * capture flip-flops

@@ -32,7 +32,7 @@ renable enable_source enable 50
 
 xdut vdda 0 vrail vref clk enable code0 code1 code2 code3 valid
 + trim_offset0 trim_offset1 trim_offset2 trim_offset3 trim_offset4 trim_offset5
-+ trim_rail0 trim_rail1 trim_rail2 trim_rail3 trim_rail4 hokdroop
++ trim_rail0 trim_rail1 trim_rail2 trim_rail3 trim_rail4 trim_span0 trim_span1 hokdroop
 
 * a kit buffer on each output
 xload0 code0 0 0 vdda vdda load0 sky130_fd_sc_hd__buf_1
@@ -51,6 +51,8 @@ xload12 trim_rail1 0 0 vdda vdda load12 sky130_fd_sc_hd__buf_1
 xload13 trim_rail2 0 0 vdda vdda load13 sky130_fd_sc_hd__buf_1
 xload14 trim_rail3 0 0 vdda vdda load14 sky130_fd_sc_hd__buf_1
 xload15 trim_rail4 0 0 vdda vdda load15 sky130_fd_sc_hd__buf_1
+xload16 trim_span0 0 0 vdda vdda load16 sky130_fd_sc_hd__buf_1
+xload17 trim_span1 0 0 vdda vdda load17 sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1

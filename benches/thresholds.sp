@@ -42,7 +42,12 @@ cx_wire x 0 50f
 
 * the probes carry the array's own input and supply currents
 vx_probe x x_array 0
-xarray vcmp array_ground x_array c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 cmp_array
+* span code 1, nominal
+xspan0 high_source 0 0 vdda vdda span0 sky130_fd_sc_hd__buf_1
+xspan1 low_source 0 0 vdda vdda span1 sky130_fd_sc_hd__buf_1
+xspan0_b high_source 0 0 vdda vdda span0_b sky130_fd_sc_hd__inv_1
+xspan1_b low_source 0 0 vdda vdda span1_b sky130_fd_sc_hd__inv_1
+xarray vcmp array_ground x_array span0 span1 span0_b span1_b c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 cmp_array
 varray array_ground 0 0
 
 * wire estimates to the capture flip-flops

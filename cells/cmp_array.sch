@@ -9,21 +9,25 @@ T {threshold at x, tt, 27 C, vcmp 1.40 V} -240 -160 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -80 0 0 {name=p1 lab=vcmp}
 C {iopin.sym} -300 -40 0 0 {name=p2 lab=vssa}
 C {ipin.sym} -280 0 0 0 {name=p3 lab=x}
-C {opin.sym} -300 40 0 0 {name=p4 lab=c1}
-C {opin.sym} -300 80 0 0 {name=p5 lab=c2}
-C {opin.sym} -300 120 0 0 {name=p6 lab=c3}
-C {opin.sym} -300 160 0 0 {name=p7 lab=c4}
-C {opin.sym} -300 200 0 0 {name=p8 lab=c5}
-C {opin.sym} -300 240 0 0 {name=p9 lab=c6}
-C {opin.sym} -300 280 0 0 {name=p10 lab=c7}
-C {opin.sym} -300 320 0 0 {name=p11 lab=c8}
-C {opin.sym} -300 360 0 0 {name=p12 lab=c9}
-C {opin.sym} -300 400 0 0 {name=p13 lab=c10}
-C {opin.sym} -300 440 0 0 {name=p14 lab=c11}
-C {opin.sym} -300 480 0 0 {name=p15 lab=c12}
-C {opin.sym} -300 520 0 0 {name=p16 lab=c13}
-C {opin.sym} -300 560 0 0 {name=p17 lab=c14}
-C {opin.sym} -300 600 0 0 {name=p18 lab=c15}
+C {ipin.sym} -280 40 0 0 {name=p4 lab=span0}
+C {ipin.sym} -280 80 0 0 {name=p5 lab=span1}
+C {ipin.sym} -280 120 0 0 {name=p6 lab=span0_b}
+C {ipin.sym} -280 160 0 0 {name=p7 lab=span1_b}
+C {opin.sym} -300 200 0 0 {name=p8 lab=c1}
+C {opin.sym} -300 240 0 0 {name=p9 lab=c2}
+C {opin.sym} -300 280 0 0 {name=p10 lab=c3}
+C {opin.sym} -300 320 0 0 {name=p11 lab=c4}
+C {opin.sym} -300 360 0 0 {name=p12 lab=c5}
+C {opin.sym} -300 400 0 0 {name=p13 lab=c6}
+C {opin.sym} -300 440 0 0 {name=p14 lab=c7}
+C {opin.sym} -300 480 0 0 {name=p15 lab=c8}
+C {opin.sym} -300 520 0 0 {name=p16 lab=c9}
+C {opin.sym} -300 560 0 0 {name=p17 lab=c10}
+C {opin.sym} -300 600 0 0 {name=p18 lab=c11}
+C {opin.sym} -300 640 0 0 {name=p19 lab=c12}
+C {opin.sym} -300 680 0 0 {name=p20 lab=c13}
+C {opin.sym} -300 720 0 0 {name=p21 lab=c14}
+C {opin.sym} -300 760 0 0 {name=p22 lab=c15}
 C {cmp.sym} 0 0 0 0 {name=xdummy_low width_n=40.32 length_n=0.45 fingers_n=14 width_p=10.04 length_p=0.6 fingers_p=4}
 C {lab_pin.sym} 0 -40 0 1 {name=l1 lab=vcmp}
 C {lab_pin.sym} 0 40 0 1 {name=l2 lab=vssa}

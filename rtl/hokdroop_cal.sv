@@ -2,7 +2,7 @@
 // output vector. d_cosim connects the most significant bit of each to its first node.
 module hokdroop_cal (
     input  logic [4:0]  inputs,
-    output logic [18:0] outputs
+    output logic [20:0] outputs
 );
 
   // set from the threshold sweeps and the regulator bench
@@ -11,6 +11,7 @@ module hokdroop_cal (
   localparam int SINK_CYCLES_PER_CODE = 1;
   localparam logic [5:0] OFFSET_NOMINAL = 6'd29;
   localparam logic [4:0] RAIL_NOMINAL = 5'd16;
+  localparam logic [1:0] SPAN_NOMINAL = 2'd1;
 
   // end-point difference and its slope in 1/32 offset step
   localparam int FRACTION_BITS = 5;
@@ -48,10 +49,12 @@ module hokdroop_cal (
   logic clk, rstn, k1, k8, k15;
   logic [5:0] trim_offset;
   logic [4:0] trim_rail;
+  logic [1:0] trim_span;
   logic mcal, ma, mb, mc, mq, sink, valid, done;
 
   assign {clk, rstn, k1, k8, k15} = inputs;
-  assign outputs = {trim_offset, trim_rail, mcal, ma, mb, mc, mq, sink, valid, done};
+  assign outputs = {trim_offset, trim_rail, trim_span, mcal, ma, mb, mc, mq, sink, valid, done};
+  assign trim_span = SPAN_NOMINAL;
 
   state_t state;
   logic release_meta, running;

@@ -35,7 +35,10 @@ def schematic():
              "C {iopin.sym} -300 -80 0 0 {name=p1 lab=vcmp}",
              "C {iopin.sym} -300 -40 0 0 {name=p2 lab=vssa}",
              "C {ipin.sym} -280 0 0 0 {name=p3 lab=x}"]
-    lines += [f"C {{opin.sym}} -300 {40 * k} 0 0 {{name=p{k + 3} lab=c{k}}}" for k in range(1, 16)]
+    spans = ["span0", "span1", "span0_b", "span1_b"]
+    lines += [f"C {{ipin.sym}} -280 {40 * (index + 1)} 0 0 {{name=p{index + 4} lab={net}}}"
+              for index, net in enumerate(spans)]
+    lines += [f"C {{opin.sym}} -300 {160 + 40 * k} 0 0 {{name=p{k + 7} lab=c{k}}}" for k in range(1, 16)]
     labels = 0
 
     def label(x, y, net, flip=0):

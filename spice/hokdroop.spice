@@ -3,18 +3,18 @@
 
 .subckt hokdroop vdda vssa vrail vref clk enable code0 code1 code2 code3 valid
 + trim_offset0 trim_offset1 trim_offset2 trim_offset3 trim_offset4 trim_offset5
-+ trim_rail0 trim_rail1 trim_rail2 trim_rail3 trim_rail4
++ trim_rail0 trim_rail1 trim_rail2 trim_rail3 trim_rail4 trim_span0 trim_span1
 
 xphases vdda vssa clk enable mcal ma mb mc mq msink mdone
-+ o0 o1 o2 o3 o4 o5 n0 n1 n2 n3 n4
++ o0 o1 o2 o3 o4 o5 n0 n1 n2 n3 n4 s0 s1
 + ckcap ckcal rstn sr rf pb ra_b rb_b rc_b rq_b ga gb gc gq pr
 + t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5
-+ ren rhold rdummy rsink r0 r1 r2 r3 r4 phases
++ ren rhold rdummy rsink r0 r1 r2 r3 r4 span0 span1 span0_b span1_b phases
 
 xdivider vdda vssa vrail vref x sr rf pb ra_b rb_b rc_b rq_b ga gb gc gq pr
 + t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 divider
 
-xarray vcmp vssa x c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 cmp_array
+xarray vcmp vssa x span0 span1 span0_b span1_b c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 cmp_array
 
 xregulator vdda vssa vref ren rhold rdummy rsink r0 r1 r2 r3 r4 vcmp regulator
 
@@ -27,11 +27,11 @@ xencoder vdda vssa ckcap c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 + t_rise=100p t_fall=100p
 abridge_in [ckcal rstn k1 k8 k15] [d_clock d_enable d_k1 d_k8 d_k15] calibration_in
 acalibration [d_clock d_enable d_k1 d_k8 d_k15]
-+ [d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_n4 d_n3 d_n2 d_n1 d_n0
++ [d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_n4 d_n3 d_n2 d_n1 d_n0 d_s1 d_s0
 + d_mcal d_ma d_mb d_mc d_mq d_sink d_valid d_done] calibration
-abridge_out [d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_n4 d_n3 d_n2 d_n1 d_n0
+abridge_out [d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_n4 d_n3 d_n2 d_n1 d_n0 d_s1 d_s0
 + d_mcal d_ma d_mb d_mc d_mq d_sink d_valid d_done]
-+ [o5 o4 o3 o2 o1 o0 n4 n3 n2 n1 n0 mcal ma mb mc mq msink mvalid mdone] calibration_out
++ [o5 o4 o3 o2 o1 o0 n4 n3 n2 n1 n0 s1 s0 mcal ma mb mc mq msink mvalid mdone] calibration_out
 
 * outputs
 xcode0 q0 vssa vssa vdda vdda code0 sky130_fd_sc_hd__buf_2
@@ -50,6 +50,8 @@ xrail1 n1 vssa vssa vdda vdda trim_rail1 sky130_fd_sc_hd__buf_2
 xrail2 n2 vssa vssa vdda vdda trim_rail2 sky130_fd_sc_hd__buf_2
 xrail3 n3 vssa vssa vdda vdda trim_rail3 sky130_fd_sc_hd__buf_2
 xrail4 n4 vssa vssa vdda vdda trim_rail4 sky130_fd_sc_hd__buf_2
+xspan0 s0 vssa vssa vdda vdda trim_span0 sky130_fd_sc_hd__buf_2
+xspan1 s1 vssa vssa vdda vdda trim_span1 sky130_fd_sc_hd__buf_2
 
 * wire estimates on the comparator outputs
 cwc1 c1 vssa 5f

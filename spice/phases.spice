@@ -1,10 +1,10 @@
 * clock gate, phase generator and switch drivers
 
 .subckt phases vdda vssa clk en mcal ma mb mc mq msink mdone
-+ o0 o1 o2 o3 o4 o5 n0 n1 n2 n3 n4
++ o0 o1 o2 o3 o4 o5 n0 n1 n2 n3 n4 s0 s1
 + ckcap ckcal rstn sr rf pb ra_b rb_b rc_b rq_b ga gb gc gq pr
 + t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5
-+ ren rhold rdummy rsink r0 r1 r2 r3 r4
++ ren rhold rdummy rsink r0 r1 r2 r3 r4 span0 span1 span0_b span1_b
 
 * clock gated by enable at the first cell
 * a plain and gate, because a latch gate draws about 1.8 uA from a running clock in power-down
@@ -80,6 +80,10 @@ xr2 n2 vssa vssa vdda vdda r2 sky130_fd_sc_hd__buf_1
 xr3 n3 vssa vssa vdda vdda r3 sky130_fd_sc_hd__buf_1
 xr4 n4 vssa vssa vdda vdda r4 sky130_fd_sc_hd__buf_1
 xsink msink vssa vssa vdda vdda rsink sky130_fd_sc_hd__buf_2
+xspan0 s0 vssa vssa vdda vdda span0 sky130_fd_sc_hd__buf_1
+xspan1 s1 vssa vssa vdda vdda span1 sky130_fd_sc_hd__buf_1
+xspan0_b s0 vssa vssa vdda vdda span0_b sky130_fd_sc_hd__inv_1
+xspan1_b s1 vssa vssa vdda vdda span1_b sky130_fd_sc_hd__inv_1
 
 * wire estimates on the long switch lines
 cwpr pr vssa 40f

@@ -104,11 +104,12 @@ struct Regulator {
 };
 
 struct Outputs {
-  int trim_offset, trim_rail, selection;
+  int trim_offset, trim_rail, trim_span, selection;
   bool sink, valid, done;
 
   explicit Outputs(unsigned bits)
-      : trim_offset((bits >> 13) & 63), trim_rail((bits >> 8) & 31), selection((bits >> 3) & 31),
+      : trim_offset((bits >> 15) & 63), trim_rail((bits >> 10) & 31), trim_span((bits >> 8) & 3),
+        selection((bits >> 3) & 31),
         sink((bits >> 2) & 1), valid((bits >> 1) & 1), done(bits & 1) {}
 
   bool mcal() const { return selection & 16; }

@@ -3,7 +3,7 @@
 module reset_test;
 
   logic clk, rstn, k1, k8, k15;
-  logic [18:0] outputs;
+  logic [20:0] outputs;
   logic [15:0] pattern;
   int unknowns;
 
@@ -13,7 +13,7 @@ module reset_test;
   );
 
   task automatic count_unknowns;
-    for (int i = 0; i < 19; i++)
+    for (int i = 0; i < 21; i++)
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknowns++;
   endtask
 
