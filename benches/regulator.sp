@@ -12,19 +12,31 @@
 .csparam half_supply={vdd/2}
 .csparam sink_count={sink_cycles}
 
-* supplies and reference
-vdda vdda 0 {vdd}
-vsupply vdda_regulator 0 {vdd}
+* A start-up counts only when the rail settles within two trim codes (25.8 mV) of its code's design
+* value. The static error of the low-gain loop is left to the trim, and a rail stuck near vdda or
+* ground misses the band by hundreds of mV.
+.csparam band_mv=25.8
+
+* supplies through 0.2 ohm with decoupling of their own, reference through its 20 ohm
+vdda_source vdda_source 0 {vdd}
+rdda vdda_source vdda 0.2
+xdecouple vdda 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=100
+vsupply supply_source 0 {vdd}
+rsupply supply_source vdda_regulator 0.2
+xdecouple_regulator vdda_regulator 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=100
 vreference reference_source 0 {vref}
 rreference reference_source vref 20
 
-* logic inputs through kit cells
+* The hold switch and x follow the product's phases at tt: the plate grounds and the hold switch
+* close 1.0 to 2.2 ns after each rising edge, x sits at ground from 0.6 to 2.5 ns and at its level
+* for the rest of the cycle.
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 xclock clock_source 0 0 vdda vdda clock sky130_fd_sc_hd__buf_2
 venable enable_source 0 dc {vdd} pwl(0 0 20n 0 20.1n {vdd} 720n {vdd} 720.1n 0)
 xenable enable_source 0 0 vdda vdda en sky130_fd_sc_hd__buf_2
-xsample clock en 0 0 vdda vdda ps sky130_fd_sc_hd__and2_1
-xshare clock en 0 0 vdda vdda ph sky130_fd_sc_hd__nand2_1
+vhold hold_source 0 dc {vdd} pulse(0 {vdd} 0.95n 100p 100p 1.1n {period})
+xhold hold_source 0 0 vdda vdda ph sky130_fd_sc_hd__buf_2
+xdummy hold_source 0 0 vdda vdda ps sky130_fd_sc_hd__buf_2
 vsink sink_source 0 dc 0 pwl(0 0 {move+0.2n} 0 {move+0.3n} {vdd} {move+sink_cycles*period+0.2n} {vdd} {move+sink_cycles*period+0.3n} 0)
 xsink sink_source 0 0 vdda vdda sink sky130_fd_sc_hd__buf_2
 vr0 r0_source 0 dc 0 pwl(0 0 1u 0)
@@ -38,10 +50,14 @@ xr2 r2_source 0 0 vdda vdda r2 sky130_fd_sc_hd__buf_2
 xr3 r3_source 0 0 vdda vdda r3 sky130_fd_sc_hd__buf_2
 xr4 r4_source 0 0 vdda vdda r4 sky130_fd_sc_hd__buf_2
 
-xregulator vdda_regulator 0 vref en ph ps sink r0 r1 r2 r3 r4 vcmp regulator
+xregulator vdda_regulator 0 vref en ph ps sink r0 r1 r2 r3 r4 vcmp tap feedback regulator
+
+* loop-gain probe at the amplifier input, idle unless the ac magnitudes are set
+vloop tap feedback dc 0
+iloop 0 tap dc 0
 
 * comparator array on the divider capacitance
-vx x_source 0 dc 0 pulse(0 0.67 {period/2+0.45n} 100p 100p {period/2-0.25n} {period})
+vx x_source 0 dc 0 pulse(0.67 0 0.55n 100p 100p 1.75n {period})
 rx x_source x 10
 xdivider x 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=25 m=25
 * span code 1, nominal
@@ -88,10 +104,11 @@ let rail_noise_uv = onoise_total*1e6
 echo "rail_noise_uv = $&rail_noise_uv"
 alter vreference ac = 0
 
-save v(vcmp) v(xregulator.selected) i(v.xregulator.vloop) i(vsupply) i(varray) v(en) v(sink)
+save v(vcmp) v(tap) i(vloop) i(vsupply) i(varray) v(en) v(sink)
 
 * loop gain by Tian's method
 set worst = 180
+set no_crossing = 0
 foreach load light heavy
   strcmp is_light $load light
   let level = 0.67
@@ -106,22 +123,33 @@ foreach load light heavy
     alter vr2 dc = $&bit
     alter vr3 dc = $&bit
     alter vr4 dc = $&bit
-    alter @v.xregulator.vloop[acmag] = 1
-    alter @i.xregulator.iloop[acmag] = 0
+    alter @vloop[acmag] = 1
+    alter @iloop[acmag] = 0
     ac dec 20 10k 1g
-    let v1 = v(xregulator.selected)
-    let i1 = i(v.xregulator.vloop)
+    let v1 = v(tap)
+    let i1 = i(vloop)
     set first = $curplot
-    alter @v.xregulator.vloop[acmag] = 0
-    alter @i.xregulator.iloop[acmag] = 1
+    alter @vloop[acmag] = 0
+    alter @iloop[acmag] = 1
     ac dec 20 10k 1g
-    let loop_gain = -1/(1-1/(2*({$first}.i1*v(xregulator.selected) - {$first}.v1*i(v.xregulator.vloop)) + {$first}.v1 + i(v.xregulator.vloop)))
+    let loop_gain = -1/(1-1/(2*({$first}.i1*v(tap) - {$first}.v1*i(vloop)) + {$first}.v1 + i(vloop)))
     let gain_db = db(loop_gain)
     let phase = 180*cph(loop_gain)/pi
-    meas ac unity when gain_db=0 fall=1
-    meas ac phase_unity find phase at=unity
-    let margin = 180 + phase_unity
-    let unity_mhz = unity/1e6
+
+    * A loop gain that never crosses 0 dB within the sweep has no margin to speak of, and a failed
+    * meas would keep the previous case's value, so such a case is given a margin of -180 deg.
+    let last = length(gain_db) - 1
+    let margin = -180
+    let unity_mhz = 0
+    if (gain_db[0] > 0) and (gain_db[last] < 0)
+      meas ac unity when gain_db=0 fall=1
+      meas ac phase_unity find phase at=unity
+      let margin = 180 + phase_unity
+      let unity_mhz = unity/1e6
+    else
+      let crossings_missed = $no_crossing + 1
+      set no_crossing = "$&crossings_missed"
+    end
     echo "pm_{$load}_code{$code}_deg = $&margin"
     echo "ugf_{$load}_code{$code}_mhz = $&unity_mhz"
     if margin < $worst
@@ -129,9 +157,10 @@ foreach load light heavy
     end
   end
 end
+echo "no_crossing_cases = $no_crossing"
 echo "phase_margin_deg = $worst"
-alter @v.xregulator.vloop[acmag] = 0
-alter @i.xregulator.iloop[acmag] = 0
+alter @vloop[acmag] = 0
+alter @iloop[acmag] = 0
 
 * The sink current is taken as the extra supply current while the loop holds the rail at code 16.
 let bit = supply_volts
@@ -157,10 +186,15 @@ meas tran final16 avg v(vcmp) from=344n to=384n
 let distance = abs(v(vcmp) - final16)
 meas tran entered16 when distance=3.5m cross=last from=20n to=384n
 let startup16 = (entered16 - enable_rise)*1e9
+let error16_mv = (final16 - 1.2 - 0.4*16/31)*1e3
+set out_of_band = 0
+if abs(error16_mv) > band_mv
+  let startup16 = 1e4
+  set out_of_band = 1
+end
 set startup16 = "$&startup16"
 meas tran ripple pp v(vcmp) from=376n to=384n
 let ripple_mv = ripple*1e3
-let error16_mv = (final16 - 1.2 - 0.4*16/31)*1e3
 meas tran supply_average avg i(vsupply) from=344n to=384n
 meas tran array_average avg i(varray) from=344n to=384n
 let supply_ua = (-supply_average - array_average)*1e6
@@ -205,6 +239,7 @@ echo "error8_mv = $&error8_mv"
 * start-up at codes 31 and 0
 alter @vsink[pwl] = [ 0 0 1u 0 ]
 alter @venable[pwl] = [ 0 0 20n 0 20.1n $&supply_volts 1u $&supply_volts ]
+set startup_worst = $startup16
 foreach code 31 0
   let bit = supply_volts*$code/31
   alter @vr0[pwl] = [ 0 $&bit 1u $&bit ]
@@ -219,18 +254,20 @@ foreach code 31 0
   meas tran entered when distance=3.5m cross=last from=20n to=400n
   let startup = (entered - enable_rise)*1e9
   let error_mv = (final - 1.2 - 0.4*$code/31)*1e3
+  if abs(error_mv) > band_mv
+    let startup = 1e4
+    let missed = $out_of_band + 1
+    set out_of_band = "$&missed"
+  end
   echo "startup{$code}_ns = $&startup"
   echo "error{$code}_mv = $&error_mv"
-  if $code = 31
-    set startup31 = "$&startup"
+  if startup > $startup_worst
+    set startup_worst = "$&startup"
   end
 end
 echo "startup16_ns = $startup16"
-let startup_ns = $startup16
-if $startup31 > $startup16
-  let startup_ns = $startup31
-end
-echo "startup_ns = $&startup_ns"
+echo "startup_out_of_band = $out_of_band"
+echo "startup_ns = $startup_worst"
 .endc
 
 .end

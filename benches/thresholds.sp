@@ -30,7 +30,7 @@ xr2 low_source 0 0 vdda vdda r2 sky130_fd_sc_hd__buf_2
 xr3 low_source 0 0 vdda vdda r3 sky130_fd_sc_hd__buf_2
 xr4 high_source 0 0 vdda vdda r4 sky130_fd_sc_hd__buf_2
 
-xregulator vdda 0 vref en ph ps sink r0 r1 r2 r3 r4 vcmp regulator
+xregulator vdda 0 vref en ph ps sink r0 r1 r2 r3 r4 vcmp feedback feedback regulator
 
 * divider stand-in, the shared node on 25 units driven like the rail
 vx x_source 0 dc 0 pulse(0.672 0 0 100p 100p {period/2+0.45n} {period})

@@ -132,9 +132,9 @@ def capacitor():
     for i,(k,n) in enumerate([('iopin','vcmp'),('iopin','vssa')]):
         s.pin(k, n, -400, -300 + 30*i)
     s.device('cap_mim_m3_1','Cmim',dict(c0='vcmp',c1='vssa'),0,-200,
-             'about 270 pF above the MOS capacitor',w=30,l=30,mult=P['n_mim'])
-    s.device('cap_mim_m3_2','Cmim2',dict(c0='vcmp',c1='vssa'),600,-200,
-             'about 270 pF on the second MIM layer over the same area',w=30,l=30,mult=P['n_mim2'])
+             'about 270 pF above the MOS capacitor, top plate on metal 4, metal 3 on ground',w=30,l=30,mult=P['n_mim'])
+    s.device('cap_mim_m3_2','Cmim2',dict(c0='vssa',c1='vcmp'),600,-200,
+             'about 270 pF over the same area; its bottom plate is the metal 4 that Cmim tops, so vcmp, with metal 5 on ground',w=30,l=30,mult=P['n_mim2'])
     s.device('nfet_01v8','Cmos',dict(D='vssa',G='vcmp',S='vssa',B='vssa'),300,-200,
              'about 940 pF, with L of 5 um to keep the channel resistance low at 125 MHz',w=20,l=5,mult=P['n_mos'])
     return s

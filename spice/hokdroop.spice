@@ -16,7 +16,8 @@ xdivider vdda vssa vrail vref x sr rf pb ra_b rb_b rc_b rq_b ga gb gc gq pr
 
 xarray vcmp vssa x span0 span1 span0_b span1_b c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 cmp_array
 
-xregulator vdda vssa vref ren rhold rdummy rsink r0 r1 r2 r3 r4 vcmp regulator
+* the tap tree reaches the amplifier input by a wire, the two ports of one net
+xregulator vdda vssa vref ren rhold rdummy rsink r0 r1 r2 r3 r4 vcmp feedback feedback regulator
 
 xencoder vdda vssa ckcap c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 + q0 q1 q2 q3 k1 k8 k15 encoder

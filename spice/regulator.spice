@@ -1,4 +1,4 @@
-.subckt regulator vdda vssa vref en ph ps sink r0 r1 r2 r3 r4 vcmp
+.subckt regulator vdda vssa vref en ph ps sink r0 r1 r2 r3 r4 vcmp tap feedback
 
 * enable and reference hold
 xenable_n en vssa vssa vdda vdda en_n sky130_fd_sc_hd__inv_1
@@ -52,14 +52,10 @@ xselect2_3 vdda vssa level1_6 level1_7 r2 r2_n level2_3 reg_select
 xselect3_0 vdda vssa level2_0 level2_1 r3 r3_n level3_0 reg_select
 xselect3_1 vdda vssa level2_2 level2_3 r3 r3_n level3_1 reg_select
 
-xselect4_0 vdda vssa level3_0 level3_1 r4 r4_n selected reg_select
-
-* loop-gain probe, idle unless a testbench sets its ac magnitudes
-vloop selected fb dc 0
-iloop vssa selected dc 0
+xselect4_0 vdda vssa level3_0 level3_1 r4 r4_n tap reg_select
 
 * amplifier, pass device, output capacitor and sink
-xcore vdda vssa vref fb en en_n hold_n vcmp reg_core
+xcore vdda vssa vref feedback en en_n hold_n vcmp reg_core
 xcapacitor vcmp vssa reg_capacitor
 xsink vcmp vssa sink reg_sink
 
