@@ -40,3 +40,11 @@ clean:
 	rm -rf build
 
 -include $(wildcard mk/*.mk)
+
+# the specification's crossings, once and outside CI: each block's shortest bench
+CROSSINGS := ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high
+
+.PHONY: crossings
+crossings: all venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim crossings/crossings.toml thresholds regulator divider \
+		--corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings

@@ -12,10 +12,10 @@
 .csparam half_supply={vdd/2}
 .csparam sink_count={sink_cycles}
 
-* A start-up counts only when the rail settles within two trim codes (25.8 mV) of its code's design
-* value. The static error of the low-gain loop is left to the trim, and a rail stuck near vdda or
-* ground misses the band by hundreds of mV.
-.csparam band_mv=25.8
+* A start-up counts only when the rail settles within three trim codes (38.7 mV) of its code's design
+* value, the margin that calibration keeps at each end of the trim for the static error of the
+* low-gain loop. A rail stuck near vdda or ground misses the band by hundreds of mV.
+.csparam band_mv=38.7
 
 * supplies through 0.2 ohm with decoupling of their own, reference through its 20 ohm
 vdda_source vdda_source 0 {vdd}
@@ -184,8 +184,13 @@ tran 100p 1000n
 meas tran enable_rise when v(en)=$&half_supply rise=1
 meas tran final16 avg v(vcmp) from=344n to=384n
 let distance = abs(v(vcmp) - final16)
+* a rail that never comes within 3.5 mV of its final value leaves entered16 at -1
+let entered16 = -1
 meas tran entered16 when distance=3.5m cross=last from=20n to=384n
 let startup16 = (entered16 - enable_rise)*1e9
+if entered16 < 0
+  let startup16 = 1e4
+end
 let error16_mv = (final16 - 1.2 - 0.4*16/31)*1e3
 set out_of_band = 0
 if abs(error16_mv) > band_mv
@@ -251,8 +256,12 @@ foreach code 31 0
   meas tran enable_rise when v(en)=$&half_supply rise=1
   meas tran final avg v(vcmp) from=360n to=400n
   let distance = abs(v(vcmp) - final)
+  let entered = -1
   meas tran entered when distance=3.5m cross=last from=20n to=400n
   let startup = (entered - enable_rise)*1e9
+  if entered < 0
+    let startup = 1e4
+  end
   let error_mv = (final - 1.2 - 0.4*$code/31)*1e3
   if abs(error_mv) > band_mv
     let startup = 1e4

@@ -138,15 +138,15 @@ C {devices/lab_pin.sym} 1420 -300 0 1 {name=l55 lab=vssa}
 T {empties the output capacitor in about 200 ns} 1460 -320 0 0 0.25 0.25 {}
 T {reference hold} 1900 -700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -500 0 0 {name=Mhold
-W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 mult=1
+W=24 L=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -470 0 1 {name=l56 lab=hold}
 C {devices/lab_pin.sym} 1980 -500 0 0 {name=l57 lab=hold_n}
 C {devices/lab_pin.sym} 2020 -530 0 1 {name=l58 lab=vref}
 C {devices/lab_pin.sym} 2020 -500 0 1 {name=l59 lab=vdda}
-T {settles the hold capacitor within a few share phases} 2060 -520 0 0 0.25 0.25 {}
+T {settles the hold capacitor within a few 1.2 ns hold pulses, so start-up at ss stays inside 300 ns} 2060 -520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -300 0 0 {name=Chold model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -330 0 1 {name=l60 lab=hold}
 C {devices/lab_pin.sym} 2000 -270 0 1 {name=l61 lab=vssa}

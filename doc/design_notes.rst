@@ -89,6 +89,24 @@ Sink count against the corners
    or fights the pass device. At one cycle a code the final approach is set by the loop, and the
    settling takes up to 18 cycles at ff, which the calibration now waits.
 
+Stacked capacitors wired for a short
+   cap_mim_m3_1's top plate is metal 4, which is also cap_mim_m3_2's bottom plate. The first
+   schematic put ``vcmp`` on the top plate of both, so the stack as drawn would have joined ``vcmp``
+   to ground through the shared metal 4. ``vcmp`` is now on the shared metal 4 (the lower capacitor's
+   top plate and the upper one's bottom plate), with metals 3 and 5 on ground.
+
+Loop-gain probe inside the product
+   The first regulator netlist held a 0 V source and a 0 A source between the tap tree and the
+   amplifier input, so every whole-circuit run carried two ideal elements that no layout can match.
+   The tap tree output and the amplifier input are now two ports of the regulator that the top level
+   joins with one net, and the regulator testbench places its probe between them.
+
+Hold pulse too short for start-up at ss
+   Driven with the product's phase timing, the reference hold switch conducts only during the 1.2 ns
+   plate-ground pulse of each cycle, not for half of it, and the held reference ramps more slowly after
+   enable. Start-up to code 31 took 302 ns at ss (limit 300 ns) and 278 ns at sf with an 8 um hold
+   switch. The switch is now 24 um: 262 ns at ss.
+
 Logic
 -----
 
@@ -122,6 +140,20 @@ Logic bench held the span to a whole step
 
 Benches
 -------
+
+Hold switch open in the regulator's small-signal analyses
+   When the regulator testbench took the product's hold timing, its hold drive became a pulse that
+   starts low, so the operating point of the loop-gain and noise analyses had the hold capacitor
+   floating, and the loop gain at heavy load crossed 0 dB at 0.6 MHz instead of 3.7 MHz. The hold
+   drive now has a DC value at vdd, so the switch is closed in .op, .ac and .noise as it is, on
+   average, in the product.
+
+A failed start-up gave no figure
+   With the amplifier inputs swapped the comparator rail never comes within 3.5 mV of a final value,
+   the start-up measure found no crossing and the run gave no figure at all. The measure now starts
+   from -1, which its failure keeps, and the testbench then reports 10 us, so a broken loop fails the
+   row instead of voiding the run.
+
 
 XSPICE slowed every whole-circuit run
    ngspice sets the truncation tolerance to 1 whenever an XSPICE device is present, which multiplied the

@@ -48,7 +48,7 @@ class Sheet:
 
 
 P = dict(w_in=8, nf_in=2, l_in=0.5, w_mir=24, nf_mir=6, l_mir=0.35, w_tail=20, nf_tail=4, l_tail=1,
-         w_bias=2, l_bias=1, l_rbias=26, w_pass=256, nf_pass=64, l_pass=0.5, w_hold=8, hold_mf=2,
+         w_bias=2, l_bias=1, l_rbias=26, w_pass=256, nf_pass=64, l_pass=0.5, w_hold=24, hold_mf=2,
          w_sinkr=8, l_sinkr=10, w_sinksw=20, n_mim=150, n_mim2=150, n_mos=1200, l_bleed=66, w_down=20)
 
 def core():
@@ -86,7 +86,7 @@ def core():
              'empties the output capacitor in about 200 ns',w=P['w_down'],l=0.15,nf=4)
     s.text('reference hold', 1900, -700)
     s.device('pfet_01v8_lvt','Mhold',dict(D='hold',G='hold_n',S='vref',B='vdda'),2000,-500,
-             'settles the hold capacitor within a few share phases',w=P['w_hold'],l=0.35)
+             'settles the hold capacitor within a few 1.2 ns hold pulses, so start-up at ss stays inside 300 ns',w=P['w_hold'],l=0.35)
     s.device('cap_mim_m3_1','Chold',dict(c0='hold',c1='vssa'),2000,-300,
              'about 3.6 pF',w=30,l=30,mult=P['hold_mf'])
     s.device('nfet_01v8','Mhold_clear',dict(D='hold',G='en_n',S='vssa',B='vssa'),2000,-150,
