@@ -7,25 +7,43 @@ module hokdroop_cal (
 
   // set from the threshold sweeps and the regulator bench
   localparam int WAIT_CYCLES = 40;
-  localparam int SETTLE_CYCLES = 18;
   localparam int SINK_CYCLES_PER_CODE = 1;
   localparam logic [5:0] OFFSET_NOMINAL = 6'd29;
   localparam logic [4:0] RAIL_NOMINAL = 5'd16;
-  localparam logic [1:0] SPAN_NOMINAL = 2'd1;
+  localparam logic [1:0] SPAN_NOMINAL /*verilator public*/ = 2'd1;
+
+  // One span code is worth SPAN_STEP_CODES rail codes. A higher span code narrows the span, so
+  // the rail code that restores it rises (SPAN_DIRECTION = 1). The opposite sign is -1.
+  localparam int SPAN_STEP_CODES /*verilator public*/ = 18;
+  localparam int SPAN_DIRECTION /*verilator public*/ = 1;
+
+  // Waits after a rail move, in cycles after the sink turns off, for moves of 16 or more, 8 to 15,
+  // 4 to 7, 2 to 3 and 1 code. The end-point search after the first move needs the comparator rail
+  // within 3 mV, the mid-scale search after the second within 1 mV. Each wait is the logic bench
+  // regulator model's time for the largest move of its group. The model is fitted to the rail-move
+  // deck at ff, where the sink undershoots most and a move up by one code is slowest. Every move of
+  // that deck at ff and ss settles by the search's first capture, one cycle after the wait.
+  localparam logic [29:0] SETTLE_COARSE_DOWN = {6'd12, 6'd12, 6'd11, 6'd9, 6'd3};
+  localparam logic [29:0] SETTLE_COARSE_UP = {6'd17, 6'd13, 6'd12, 6'd11, 6'd8};
+  localparam logic [29:0] SETTLE_FINE_DOWN = {6'd18, 6'd18, 6'd17, 6'd15, 6'd9};
+  localparam logic [29:0] SETTLE_FINE_UP = {6'd23, 6'd19, 6'd18, 6'd17, 6'd14};
 
   // end-point difference and its slope in 1/32 offset step
   localparam int FRACTION_BITS = 5;
   localparam int D_STAR = -27;
   localparam int SLOPE = -21;
 
-  // each end-point difference is quantised to a whole step, which swamps the slope measured
-  // over a short first move, so the measured slope needs a first move of this many codes
-  localparam int SECANT_MOVE_MIN = 8;
-
   localparam int CODE_LATENCY = 2;
 
-  localparam logic SLOPE_NEGATIVE = SLOPE < 0;
-  localparam logic [11:0] SLOPE_SIZE = 12'(SLOPE < 0 ? -SLOPE : SLOPE);
+  // A second-round error worth more than one span step shows that the first move did not work:
+  // its span code was not the one nearest mid-range, because a span step or the slope is far from
+  // its designed value or the reference moved, so trims set from it could not be trusted.
+  localparam int SPAN_BUDGET = SPAN_STEP_CODES * (SLOPE < 0 ? -SLOPE : SLOPE);
+
+  // rounded quotient by the slope as a product, exact for every error of the six-bit searches
+  localparam int SLOPE_SIZE = SLOPE < 0 ? -SLOPE : SLOPE;
+  localparam int RECIPROCAL_BITS = 20;
+  localparam int RECIPROCAL = ((1 << RECIPROCAL_BITS) + 2 * SLOPE_SIZE - 1) / (2 * SLOPE_SIZE);
 
   // group selections {mcal, ma, mb, mc, mq}
   localparam logic [4:0] SELECT_NONE = 5'b00000;
@@ -37,13 +55,13 @@ module hokdroop_cal (
     START,
     ENDS,
     PREPARE,
-    DIVIDE,
     MOVE,
     SINK,
     SETTLE,
     MIDDLE,
     LATENCY,
-    FINISHED
+    FINISHED,
+    FAILED
   } state_t;
 
   logic clk, rstn, k1, k8, k15;
@@ -54,22 +72,17 @@ module hokdroop_cal (
 
   assign {clk, rstn, k1, k8, k15} = inputs;
   assign outputs = {trim_offset, trim_rail, trim_span, mcal, ma, mb, mc, mq, sink, valid, done};
-  assign trim_span = SPAN_NOMINAL;
 
   state_t state;
   logic release_meta, running;
   logic [3:0] step;
   logic [7:0] count;
+  logic [5:0] settle;
   logic second_round, restarting;
   logic [5:0] code_low, code_high;
   logic seen_low, seen_middle, seen_high;
-  logic [4:0] rail_first;
-  logic signed [7:0] difference_first;
-  logic [19:0] remainder;
-  logic [16:0] shifted;
-  logic [5:0] quotient;
+  logic [6:0] quotient;
   logic negative;
-  logic [1:0] digit_index;
 
   // binary search, a tried bit is kept when x stayed above the threshold
   function automatic logic [5:0] search_step(input logic [5:0] code, input logic [3:0] index,
@@ -85,66 +98,71 @@ module hokdroop_cal (
     return code == 6'd0 || code == 6'd63;
   endfunction
 
+  // a span step alone counts as a one-code move, since its fingers change the array's current
+  function automatic logic [5:0] settle_cycles(input logic [4:0] size, input logic upward,
+                                               input logic fine, input logic span_moved);
+    logic [2:0] index;
+    index = size >= 5'd16 ? 3'd4 : size >= 5'd8 ? 3'd3 : size >= 5'd4 ? 3'd2 : size >= 5'd2 ? 3'd1 : 3'd0;
+    if (size == 5'd0 && !span_moved) return 6'd0;
+    if (fine) return upward ? SETTLE_FINE_UP[6*index+:6] : SETTLE_FINE_DOWN[6*index+:6];
+    return upward ? SETTLE_COARSE_UP[6*index+:6] : SETTLE_COARSE_DOWN[6*index+:6];
+  endfunction
+
   logic [5:0] low_next, high_next, middle_next;
 
   assign low_next = search_step(code_low, step, seen_low);
   assign high_next = search_step(code_high, step, seen_high);
   assign middle_next = search_step(code_low, step, seen_middle);
 
-  // secant step
-  logic signed [7:0] difference, difference_change;
-  logic signed [5:0] rail_change;
+  // secant step with the designed slope
+  logic signed [7:0] difference;
   logic signed [13:0] error;
   logic [12:0] error_size;
-  logic [4:0] rail_change_size;
-  logic [11:0] change_size, slope_span;
-  logic measured_negative, measured_ok;
-  logic [17:0] numerator;
-  logic [11:0] denominator;
+  logic [8:0] quotient_full;
 
   assign difference = 8'({2'b00, code_high}) - 8'({2'b00, code_low});
   assign error = 14'(D_STAR) - (14'(difference) <<< FRACTION_BITS);
   assign error_size = error[13] ? 13'(-error) : error[12:0];
+  assign quotient_full = 9'(((29'(error_size) << 1) + 29'(SLOPE_SIZE)) * 29'(RECIPROCAL) >> RECIPROCAL_BITS);
 
-  assign rail_change = $signed({1'b0, trim_rail}) - $signed({1'b0, rail_first});
-  assign rail_change_size = rail_change[5] ? 5'(-rail_change) : rail_change[4:0];
-  assign difference_change = difference - difference_first;
-  assign change_size = 12'(difference_change[7] ? 7'(-difference_change) : difference_change[6:0])
-                       << FRACTION_BITS;
-  assign measured_negative = difference_change[7] != rail_change[5];
-  assign slope_span = 12'(SLOPE_SIZE * 12'(rail_change_size));
+  // rail code needed at the present span code
+  logic signed [8:0] rail_target;
 
-  // the measured slope is taken only within a factor of two of the designed one
-  assign measured_ok = second_round && rail_change_size >= 5'(SECANT_MOVE_MIN) && change_size != 12'd0
-                       && measured_negative == SLOPE_NEGATIVE
-                       && 13'(slope_span) <= 13'(change_size) << 1
-                       && 13'(change_size) <= 13'(slope_span) << 1;
+  assign rail_target = negative ? 9'(trim_rail) - 9'(quotient) : 9'(trim_rail) + 9'(quotient);
 
-  assign numerator = measured_ok ? 18'(error_size) * 18'(rail_change_size) : 18'(error_size);
-  assign denominator = measured_ok ? change_size : SLOPE_SIZE;
+  // first move, the span code whose rail code lies nearest mid-range (15.5)
+  logic [1:0] span_choice;
+  logic signed [8:0] rail_choice;
 
-  // radix-4 rounding division, quotient = floor((2 numerator + denominator) / (2 denominator))
-  logic [19:0] shifted_once, shifted_twice, shifted_thrice, remainder_next;
-  logic [1:0] digit;
+  always_comb begin
+    int candidate, distance, best;
+    span_choice = trim_span;
+    rail_choice = rail_target;
+    best = 1024;
+    for (int code = 0; code < 4; code++) begin
+      candidate = int'(rail_target) + SPAN_DIRECTION * SPAN_STEP_CODES * (code - int'(trim_span));
+      distance = 2 * candidate - 31;
+      if (distance < 0) distance = -distance;
+      if (distance < best) begin
+        best = distance;
+        span_choice = 2'(code);
+        rail_choice = 9'(candidate);
+      end
+    end
+  end
 
-  assign shifted_once = 20'(shifted);
-  assign shifted_twice = shifted_once << 1;
-  assign shifted_thrice = shifted_once + shifted_twice;
-  assign digit = remainder >= shifted_thrice ? 2'd3 :
-                 remainder >= shifted_twice ? 2'd2 :
-                 remainder >= shifted_once ? 2'd1 : 2'd0;
-  assign remainder_next = digit == 2'd3 ? remainder - shifted_thrice :
-                          digit == 2'd2 ? remainder - shifted_twice :
-                          digit == 2'd1 ? remainder - shifted_once : remainder;
+  // rail move, a second move beyond either end of the rail trim fails the calibration
+  logic signed [8:0] rail_goal;
+  logic [4:0] rail_next, rail_move, rail_drop, rail_return;
+  logic clamped, beyond_budget;
 
-  // rail move
-  logic signed [7:0] rail_target;
-  logic [4:0] rail_next, rail_drop, rail_return;
-
-  assign rail_target = negative ? 8'(trim_rail) - 8'(quotient) : 8'(trim_rail) + 8'(quotient);
-  assign rail_next = rail_target[7] ? 5'd0 : rail_target > 8'sd31 ? 5'd31 : rail_target[4:0];
-  assign rail_drop = trim_rail > rail_next ? trim_rail - rail_next : 5'd0;
+  assign rail_goal = second_round ? rail_target : rail_choice;
+  assign clamped = rail_goal < 9'sd0 || rail_goal > 9'sd31;
+  assign rail_next = rail_goal < 9'sd0 ? 5'd0 : rail_goal > 9'sd31 ? 5'd31 : rail_goal[4:0];
+  assign rail_move = trim_rail > rail_next ? trim_rail - rail_next : rail_next - trim_rail;
+  assign rail_drop = trim_rail > rail_next ? rail_move : 5'd0;
   assign rail_return = trim_rail > RAIL_NOMINAL ? trim_rail - RAIL_NOMINAL : 5'd0;
+  assign beyond_budget = second_round && int'(error_size) > SPAN_BUDGET;
 
   // an end code means a missing or out-of-range reference or rail
   logic restart;
@@ -187,19 +205,16 @@ module hokdroop_cal (
       state <= START;
       step <= 4'd0;
       count <= 8'd0;
+      settle <= 6'd0;
       second_round <= 1'b0;
       restarting <= 1'b0;
       code_low <= 6'd0;
       code_high <= 6'd0;
-      rail_first <= RAIL_NOMINAL;
-      difference_first <= 8'sd0;
-      remainder <= 20'd0;
-      shifted <= 17'd0;
-      quotient <= 6'd0;
+      quotient <= 7'd0;
       negative <= 1'b0;
-      digit_index <= 2'd0;
       trim_offset <= OFFSET_NOMINAL;
       trim_rail <= RAIL_NOMINAL;
+      trim_span <= SPAN_NOMINAL;
       sink <= 1'b0;
       valid <= 1'b0;
       done <= 1'b0;
@@ -208,10 +223,12 @@ module hokdroop_cal (
       // no reset edge, so this also sets the outputs that the asynchronous reset would
       state <= START;
       count <= 8'd0;
+      settle <= 6'd0;
       second_round <= 1'b0;
       restarting <= 1'b0;
       trim_offset <= OFFSET_NOMINAL;
       trim_rail <= RAIL_NOMINAL;
+      trim_span <= SPAN_NOMINAL;
       sink <= 1'b0;
       valid <= 1'b0;
       done <= 1'b0;
@@ -240,39 +257,32 @@ module hokdroop_cal (
           if (step == 4'd13) state <= PREPARE;
         end
 
+        // a quotient of 64 or more takes the rail to an end anyway
         PREPARE: begin
-          state <= DIVIDE;
-          if (!second_round) begin
-            rail_first <= trim_rail;
-            difference_first <= difference;
-          end
-          remainder <= (20'(numerator) << 1) + 20'(denominator);
-          shifted <= 17'(denominator) << 5;
-          negative <= error[13] != (measured_ok ? measured_negative : SLOPE_NEGATIVE);
-          quotient <= 6'd0;
-          digit_index <= 2'd2;
-        end
-
-        DIVIDE: begin
-          // a quotient of 64 or more takes the rail to an end anyway
-          if (digit_index == 2'd2 && remainder >= shifted_once << 2) begin
-            quotient <= 6'd63;
-            state <= MOVE;
+          quotient <= quotient_full > 9'd64 ? 7'd64 : 7'(quotient_full);
+          negative <= error[13] != (SLOPE < 0);
+          if (beyond_budget) begin
+            state <= FAILED;
+            done <= 1'b1;
           end else begin
-            quotient <= {quotient[3:0], digit};
-            remainder <= remainder_next;
-            shifted <= shifted >> 2;
-            digit_index <= digit_index - 2'd1;
-            if (digit_index == 2'd0) state <= MOVE;
+            state <= MOVE;
           end
         end
 
         MOVE: begin
           trim_rail <= rail_next;
-          count <= 8'(SINK_CYCLES_PER_CODE) * 8'(rail_drop);
-          sink <= rail_drop != 5'd0;
-          if (rail_drop != 5'd0) state <= SINK;
-          else state <= SETTLE;
+          if (second_round && clamped) begin
+            state <= FAILED;
+            done <= 1'b1;
+          end else begin
+            if (!second_round) trim_span <= span_choice;
+            count <= 8'(SINK_CYCLES_PER_CODE) * 8'(rail_drop);
+            sink <= rail_drop != 5'd0;
+            settle <= settle_cycles(rail_move, trim_rail < rail_next, second_round,
+                                    !second_round && span_choice != trim_span);
+            if (rail_drop != 5'd0) state <= SINK;
+            else state <= SETTLE;
+          end
         end
 
         SINK: begin
@@ -288,9 +298,9 @@ module hokdroop_cal (
         end
 
         SETTLE: begin
-          count <= count + 8'd1;
-          if (count == 8'(SETTLE_CYCLES - 1)) begin
-            count <= 8'd0;
+          settle <= settle - 6'd1;
+          if (settle <= 6'd1) begin
+            settle <= 6'd0;
             step <= 4'd0;
             code_low <= 6'd0;
             code_high <= 6'd0;
@@ -322,6 +332,7 @@ module hokdroop_cal (
           end
         end
 
+        // FINISHED and FAILED hold every output until enable falls
         default: ;
       endcase
 
@@ -332,8 +343,10 @@ module hokdroop_cal (
         sink <= rail_return != 5'd0;
         count <= 8'(SINK_CYCLES_PER_CODE) * 8'(rail_return);
         second_round <= 1'b0;
+        done <= 1'b0;
         trim_offset <= OFFSET_NOMINAL;
         trim_rail <= RAIL_NOMINAL;
+        trim_span <= SPAN_NOMINAL;
       end
     end
   end

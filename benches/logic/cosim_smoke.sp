@@ -28,13 +28,13 @@ abridge_in [calibration_clock enable_pin k1 k8 k15]
 + [d_clock d_enable d_k1 d_k8 d_k15] to_logic
 acalibration [d_clock d_enable d_k1 d_k8 d_k15]
 + [d_offset5 d_offset4 d_offset3 d_offset2 d_offset1 d_offset0
-+ d_rail4 d_rail3 d_rail2 d_rail1 d_rail0
++ d_rail4 d_rail3 d_rail2 d_rail1 d_rail0 d_span1 d_span0
 + d_mcal d_ma d_mb d_mc d_mq d_sink d_valid d_done] calibration
 abridge_out [d_offset5 d_offset4 d_offset3 d_offset2 d_offset1 d_offset0
-+ d_rail4 d_rail3 d_rail2 d_rail1 d_rail0
++ d_rail4 d_rail3 d_rail2 d_rail1 d_rail0 d_span1 d_span0
 + d_mcal d_ma d_mb d_mc d_mq d_sink d_valid d_done]
 + [bridge_offset5 bridge_offset4 bridge_offset3 bridge_offset2 bridge_offset1 bridge_offset0
-+ bridge_rail4 bridge_rail3 bridge_rail2 bridge_rail1 bridge_rail0
++ bridge_rail4 bridge_rail3 bridge_rail2 bridge_rail1 bridge_rail0 bridge_span1 bridge_span0
 + bridge_mcal bridge_ma bridge_mb bridge_mc bridge_mq bridge_sink bridge_valid bridge_done] from_logic
 
 * a bridge output is an ideal source, so each signal reaches the circuit through a kit buffer
@@ -49,6 +49,8 @@ xbuffer_rail3 bridge_rail3 0 0 vdda vdda trim_rail3 sky130_fd_sc_hd__buf_2
 xbuffer_rail2 bridge_rail2 0 0 vdda vdda trim_rail2 sky130_fd_sc_hd__buf_2
 xbuffer_rail1 bridge_rail1 0 0 vdda vdda trim_rail1 sky130_fd_sc_hd__buf_2
 xbuffer_rail0 bridge_rail0 0 0 vdda vdda trim_rail0 sky130_fd_sc_hd__buf_2
+xbuffer_span1 bridge_span1 0 0 vdda vdda trim_span1 sky130_fd_sc_hd__buf_2
+xbuffer_span0 bridge_span0 0 0 vdda vdda trim_span0 sky130_fd_sc_hd__buf_2
 xbuffer_mcal bridge_mcal 0 0 vdda vdda mcal sky130_fd_sc_hd__buf_2
 xbuffer_ma bridge_ma 0 0 vdda vdda ma sky130_fd_sc_hd__buf_2
 xbuffer_mb bridge_mb 0 0 vdda vdda mb sky130_fd_sc_hd__buf_2
@@ -123,7 +125,7 @@ rcomparator15 drive15 c15 2k
 
 .control
 set num_threads=1
-save valid done calibration_clock ck vcmp x trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0 trim_rail4 trim_rail3 trim_rail2 trim_rail1 trim_rail0
+save valid done calibration_clock ck vcmp x trim_span1 trim_span0 trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0 trim_rail4 trim_rail3 trim_rail2 trim_rail1 trim_rail0
 tran 50p 1.2u
 meas tran valid_at when v(valid)=0.9 rise=1
 meas tran clock_after_done max v(calibration_clock) from=1.1u to=1.2u
@@ -131,9 +133,11 @@ let wake_ns = (valid_at - 15.1e-9) * 1e9
 let last = length(time) - 1
 let offset_code = 32 * (v(trim_offset5)[last] gt 0.9) + 16 * (v(trim_offset4)[last] gt 0.9) + 8 * (v(trim_offset3)[last] gt 0.9) + 4 * (v(trim_offset2)[last] gt 0.9) + 2 * (v(trim_offset1)[last] gt 0.9) + (v(trim_offset0)[last] gt 0.9)
 let rail_code = 16 * (v(trim_rail4)[last] gt 0.9) + 8 * (v(trim_rail3)[last] gt 0.9) + 4 * (v(trim_rail2)[last] gt 0.9) + 2 * (v(trim_rail1)[last] gt 0.9) + (v(trim_rail0)[last] gt 0.9)
+let span_code = 2 * (v(trim_span1)[last] gt 0.9) + (v(trim_span0)[last] gt 0.9)
 echo wake_ns = $&wake_ns
 echo offset_code = $&offset_code
 echo rail_code = $&rail_code
+echo span_code = $&span_code
 .endc
 
 .end
