@@ -54,7 +54,6 @@ module hokdroop_cal (
   typedef enum logic [3:0] {
     START,
     ENDS,
-    PREPARE,
     MOVE,
     SINK,
     SETTLE,
@@ -114,16 +113,26 @@ module hokdroop_cal (
   assign high_next = search_step(code_high, step, seen_high);
   assign middle_next = search_step(code_low, step, seen_middle);
 
-  // secant step with the designed slope
+  // secant step with the designed slope, as {beyond the budget, negative, rail code change}
+  function automatic logic [8:0] secant(input logic signed [7:0] difference);
+    logic signed [13:0] error;
+    logic [12:0] size;
+    logic [8:0] change;
+    error = 14'(D_STAR) - (14'(difference) <<< FRACTION_BITS);
+    size = error[13] ? 13'(-error) : error[12:0];
+    change = 9'(((29'(size) << 1) + 29'(SLOPE_SIZE)) * 29'(RECIPROCAL) >> RECIPROCAL_BITS);
+    return {int'(size) > SPAN_BUDGET, error[13] != (SLOPE < 0), change > 9'd64 ? 7'd64 : change[6:0]};
+  endfunction
+
+  // The high end's last decision only keeps or clears the lowest bit of its code, so the step is
+  // worked out for both from the registered codes, and the decision picks one.
   logic signed [7:0] difference;
-  logic signed [13:0] error;
-  logic [12:0] error_size;
-  logic [8:0] quotient_full;
+  logic [8:0] secant_kept, secant_cleared, secant_final;
 
   assign difference = 8'({2'b00, code_high}) - 8'({2'b00, code_low});
-  assign error = 14'(D_STAR) - (14'(difference) <<< FRACTION_BITS);
-  assign error_size = error[13] ? 13'(-error) : error[12:0];
-  assign quotient_full = 9'(((29'(error_size) << 1) + 29'(SLOPE_SIZE)) * 29'(RECIPROCAL) >> RECIPROCAL_BITS);
+  assign secant_kept = secant(difference);
+  assign secant_cleared = secant(difference - 8'sd1);
+  assign secant_final = seen_high ? secant_kept : secant_cleared;
 
   // rail code needed at the present span code
   logic signed [8:0] rail_target;
@@ -154,7 +163,7 @@ module hokdroop_cal (
   // rail move, a second move beyond either end of the rail trim fails the calibration
   logic signed [8:0] rail_goal;
   logic [4:0] rail_next, rail_move, rail_drop, rail_return;
-  logic clamped, beyond_budget;
+  logic clamped;
 
   assign rail_goal = second_round ? rail_target : rail_choice;
   assign clamped = rail_goal < 9'sd0 || rail_goal > 9'sd31;
@@ -162,12 +171,11 @@ module hokdroop_cal (
   assign rail_move = trim_rail > rail_next ? trim_rail - rail_next : rail_next - trim_rail;
   assign rail_drop = trim_rail > rail_next ? rail_move : 5'd0;
   assign rail_return = trim_rail > RAIL_NOMINAL ? trim_rail - RAIL_NOMINAL : 5'd0;
-  assign beyond_budget = second_round && int'(error_size) > SPAN_BUDGET;
 
   // an end code means a missing or out-of-range reference or rail
   logic restart;
 
-  assign restart = (state == PREPARE && (end_code(code_low) || end_code(code_high)))
+  assign restart = (state == ENDS && step == 4'd13 && (end_code(code_low) || end_code(high_next)))
                    || (state == MIDDLE && step == 4'd12 && end_code(middle_next));
 
   // group selection for the evaluation that follows this rising edge
@@ -254,18 +262,16 @@ module hokdroop_cal (
             if (step < 4'd12) trim_offset <= high_next;
           end
           step <= step + 4'd1;
-          if (step == 4'd13) state <= PREPARE;
-        end
 
-        // a quotient of 64 or more takes the rail to an end anyway
-        PREPARE: begin
-          quotient <= quotient_full > 9'd64 ? 7'd64 : 7'(quotient_full);
-          negative <= error[13] != (SLOPE < 0);
-          if (beyond_budget) begin
-            state <= FAILED;
-            done <= 1'b1;
-          end else begin
-            state <= MOVE;
+          // a change of 64 codes or more takes the rail to an end anyway
+          if (step == 4'd13) begin
+            {negative, quotient} <= secant_final[7:0];
+            if (second_round && secant_final[8]) begin
+              state <= FAILED;
+              done <= 1'b1;
+            end else begin
+              state <= MOVE;
+            end
           end
         end
 

@@ -92,21 +92,23 @@ btarget rail_target 0 v = 1.2 + 0.4 / 31 * (16 * v(trim_rail4) + 8 * v(trim_rail
 + + 2 * v(trim_rail1) + v(trim_rail0)) / {vdd}
 rlag rail_target vcmp 1k
 clag vcmp 0 16p
-bcomparator1 drive1 0 v = v(vcmp) * decide(v(x), 0.574 + 0.3333 * (v(vcmp) - 1.4))
-bcomparator2 drive2 0 v = v(vcmp) * decide(v(x), 0.588 + 0.3571 * (v(vcmp) - 1.4))
-bcomparator3 drive3 0 v = v(vcmp) * decide(v(x), 0.602 + 0.3810 * (v(vcmp) - 1.4))
-bcomparator4 drive4 0 v = v(vcmp) * decide(v(x), 0.616 + 0.4048 * (v(vcmp) - 1.4))
-bcomparator5 drive5 0 v = v(vcmp) * decide(v(x), 0.630 + 0.4286 * (v(vcmp) - 1.4))
-bcomparator6 drive6 0 v = v(vcmp) * decide(v(x), 0.644 + 0.4524 * (v(vcmp) - 1.4))
-bcomparator7 drive7 0 v = v(vcmp) * decide(v(x), 0.658 + 0.4762 * (v(vcmp) - 1.4))
+* a span 30% wider than designed, which the span fingers narrow by 0.285 a code
+bspread spread 0 v = 1.3 - 0.285 * ((2 * v(trim_span1) + v(trim_span0)) / {vdd} - 1)
+bcomparator1 drive1 0 v = v(vcmp) * decide(v(x), 0.672 - 0.098 * v(spread) + 0.3333 * (v(vcmp) - 1.4))
+bcomparator2 drive2 0 v = v(vcmp) * decide(v(x), 0.672 - 0.084 * v(spread) + 0.3571 * (v(vcmp) - 1.4))
+bcomparator3 drive3 0 v = v(vcmp) * decide(v(x), 0.672 - 0.070 * v(spread) + 0.3810 * (v(vcmp) - 1.4))
+bcomparator4 drive4 0 v = v(vcmp) * decide(v(x), 0.672 - 0.056 * v(spread) + 0.4048 * (v(vcmp) - 1.4))
+bcomparator5 drive5 0 v = v(vcmp) * decide(v(x), 0.672 - 0.042 * v(spread) + 0.4286 * (v(vcmp) - 1.4))
+bcomparator6 drive6 0 v = v(vcmp) * decide(v(x), 0.672 - 0.028 * v(spread) + 0.4524 * (v(vcmp) - 1.4))
+bcomparator7 drive7 0 v = v(vcmp) * decide(v(x), 0.672 - 0.014 * v(spread) + 0.4762 * (v(vcmp) - 1.4))
 bcomparator8 drive8 0 v = v(vcmp) * decide(v(x), 0.672 + 0.5000 * (v(vcmp) - 1.4))
-bcomparator9 drive9 0 v = v(vcmp) * decide(v(x), 0.686 + 0.5238 * (v(vcmp) - 1.4))
-bcomparator10 drive10 0 v = v(vcmp) * decide(v(x), 0.700 + 0.5476 * (v(vcmp) - 1.4))
-bcomparator11 drive11 0 v = v(vcmp) * decide(v(x), 0.714 + 0.5714 * (v(vcmp) - 1.4))
-bcomparator12 drive12 0 v = v(vcmp) * decide(v(x), 0.728 + 0.5952 * (v(vcmp) - 1.4))
-bcomparator13 drive13 0 v = v(vcmp) * decide(v(x), 0.742 + 0.6190 * (v(vcmp) - 1.4))
-bcomparator14 drive14 0 v = v(vcmp) * decide(v(x), 0.756 + 0.6429 * (v(vcmp) - 1.4))
-bcomparator15 drive15 0 v = v(vcmp) * decide(v(x), 0.770 + 0.6667 * (v(vcmp) - 1.4))
+bcomparator9 drive9 0 v = v(vcmp) * decide(v(x), 0.672 + 0.014 * v(spread) + 0.5238 * (v(vcmp) - 1.4))
+bcomparator10 drive10 0 v = v(vcmp) * decide(v(x), 0.672 + 0.028 * v(spread) + 0.5476 * (v(vcmp) - 1.4))
+bcomparator11 drive11 0 v = v(vcmp) * decide(v(x), 0.672 + 0.042 * v(spread) + 0.5714 * (v(vcmp) - 1.4))
+bcomparator12 drive12 0 v = v(vcmp) * decide(v(x), 0.672 + 0.056 * v(spread) + 0.5952 * (v(vcmp) - 1.4))
+bcomparator13 drive13 0 v = v(vcmp) * decide(v(x), 0.672 + 0.070 * v(spread) + 0.6190 * (v(vcmp) - 1.4))
+bcomparator14 drive14 0 v = v(vcmp) * decide(v(x), 0.672 + 0.084 * v(spread) + 0.6429 * (v(vcmp) - 1.4))
+bcomparator15 drive15 0 v = v(vcmp) * decide(v(x), 0.672 + 0.098 * v(spread) + 0.6667 * (v(vcmp) - 1.4))
 rcomparator1 drive1 c1 2k
 rcomparator2 drive2 c2 2k
 rcomparator3 drive3 c3 2k

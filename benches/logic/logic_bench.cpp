@@ -66,11 +66,13 @@ struct Model {
   double offset = 0.0;
   double noise = 0.0;
   double middle_shift = 0.0;
+  double high_shift = 0.0;
 
   // span fingers move each threshold in proportion to its distance from mid-scale
   double threshold(int k, double vcmp, int span_code) const {
     double spread = span - SPAN_DIRECTION * step_scale * span_step * (span_code - SPAN_NOMINAL);
-    double base = 0.672 + spread * 0.014 * (k - 8) + offset + (k == 8 ? middle_shift : 0.0);
+    double base = 0.672 + spread * 0.014 * (k - 8) + offset + (k == 8 ? middle_shift : 0.0)
+                  + (k == 15 ? high_shift : 0.0);
     // threshold sensitivity to the comparator rail, from the array's sweeps at tt
     double slope = 0.215 + (k - 1) * (0.57 - 0.215) / 14.0;
     return base + slope * (vcmp - 1.40);
@@ -442,6 +444,12 @@ int main(int argc, char** argv) {
       }),
       with("comparator8_dead", [](Case& c) {
         c.model.middle_shift = 0.5;
+        c.cycles = 2000;
+        c.expect_valid = false;
+        c.least_searches = 6;
+      }),
+      with("comparator15_dead", [](Case& c) {
+        c.model.high_shift = 0.5;
         c.cycles = 2000;
         c.expect_valid = false;
         c.least_searches = 6;
