@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <functional>
 #include <memory>
 #include <random>
@@ -51,6 +52,10 @@ using Logic = Vhokdroop_cal_hokdroop_cal;
 constexpr int SPAN_NOMINAL = Logic::SPAN_NOMINAL;
 constexpr int SPAN_STEP_CODES = static_cast<int32_t>(Logic::SPAN_STEP_CODES);
 constexpr int SPAN_DIRECTION = static_cast<int32_t>(Logic::SPAN_DIRECTION);
+
+// outermost span codes, the one that needs the highest rail code and the one that needs the lowest
+constexpr int SPAN_RAISING = SPAN_DIRECTION > 0 ? 3 : 0;
+constexpr int SPAN_LOWERING = 3 - SPAN_RAISING;
 
 // change of the span factor for one span code, set in main so that one code is worth
 // SPAN_STEP_CODES rail codes at the nominal thresholds
@@ -108,14 +113,6 @@ struct Model {
       else high = middle;
     }
     return 0.5 * (low + high);
-  }
-
-  // the span code whose ideal rail code lies nearest mid-range
-  int span_ideal() const {
-    int best = 0;
-    for (int code = 1; code < 4; ++code)
-      if (std::fabs(rail_ideal(code) - 15.5) < std::fabs(rail_ideal(best) - 15.5)) best = code;
-    return best;
   }
 };
 
@@ -464,7 +461,7 @@ int main(int argc, char** argv) {
 
   // each span code, near the middle and near both ends of its rail range
   for (int code = 0; code < 4; ++code)
-    for (double rail : {code == 3 ? 4.0 : 8.0, 15.5, code == 0 ? 27.0 : 23.0})
+    for (double rail : {code == SPAN_RAISING ? 4.0 : 8.0, 15.5, code == SPAN_LOWERING ? 27.0 : 23.0})
       cases.push_back(with("span_code" + std::to_string(code) + "_rail" + std::to_string(int(rail)), [&](Case& c) {
         c.model.span = span_for(code, rail);
         c.model.noise = 0.0005;
@@ -473,7 +470,7 @@ int main(int argc, char** argv) {
 
   // span steps off their designed worth, with the outermost codes
   for (double scale : {0.8, 1.2})
-    for (int code : {0, 3})
+    for (int code : {SPAN_LOWERING, SPAN_RAISING})
       cases.push_back(with("step" + std::to_string(int(100 * scale)) + "_span_code" + std::to_string(code),
                            [&](Case& c) {
                              c.model.step_scale = scale;
@@ -483,12 +480,13 @@ int main(int argc, char** argv) {
 
   // A span step much stronger than designed leaves the rail far from the first move's target but
   // within its range, which only the span budget catches.
-  cases.push_back(with("step160_span_code3", [](Case& c) {
-    c.model.step_scale = 1.6;
-    c.model.span = span_for(SPAN_NOMINAL, 3.0 - 2 * SPAN_STEP_CODES);
+  cases.push_back(with("step_strong_span_code" + std::to_string(SPAN_RAISING), [](Case& c) {
+    int steps = std::abs(SPAN_RAISING - SPAN_NOMINAL);
+    c.model.step_scale = 1.0 + 1.2 / steps;
+    c.model.span = span_for(SPAN_NOMINAL, 3.0 - steps * SPAN_STEP_CODES);
     c.expect_valid = false;
     c.expect_failure = true;
-    c.expect_span = 3;
+    c.expect_span = SPAN_RAISING;
     c.expect_first_move = true;
   }));
 
@@ -496,37 +494,37 @@ int main(int argc, char** argv) {
   for (bool gated : {true, false}) {
     std::string clock = gated ? "" : "_clock_on";
     cases.push_back(with("too_wide" + clock, [&](Case& c) {
-      c.model.span = span_for(3, -8.0);
+      c.model.span = span_for(SPAN_RAISING, -8.0);
       c.gated = gated;
       c.expect_valid = false;
       c.expect_failure = true;
-      c.expect_span = 3;
+      c.expect_span = SPAN_RAISING;
       c.expect_rail = 0;
     }));
     cases.push_back(with("far_too_wide" + clock, [&](Case& c) {
-      c.model.span = span_for(3, -22.0);
+      c.model.span = span_for(SPAN_RAISING, -22.0);
       c.gated = gated;
       c.expect_valid = false;
       c.expect_failure = true;
       c.expect_first_move = true;
-      c.expect_span = 3;
+      c.expect_span = SPAN_RAISING;
       c.expect_rail = 0;
     }));
     cases.push_back(with("too_narrow" + clock, [&](Case& c) {
-      c.model.span = span_for(0, 39.0);
+      c.model.span = span_for(SPAN_LOWERING, 39.0);
       c.gated = gated;
       c.expect_valid = false;
       c.expect_failure = true;
-      c.expect_span = 0;
+      c.expect_span = SPAN_LOWERING;
       c.expect_rail = 31;
     }));
     cases.push_back(with("far_too_narrow" + clock, [&](Case& c) {
-      c.model.span = span_for(0, 58.0);
+      c.model.span = span_for(SPAN_LOWERING, 58.0);
       c.gated = gated;
       c.expect_valid = false;
       c.expect_failure = true;
       c.expect_first_move = true;
-      c.expect_span = 0;
+      c.expect_span = SPAN_LOWERING;
       c.expect_rail = 31;
     }));
   }
@@ -551,7 +549,7 @@ int main(int argc, char** argv) {
   Bench wide;
   wide.quiet = true;
   int wide_cases = 0;
-  double span_widest = span_for(3, 3.0), span_narrowest = span_for(0, 28.0);
+  double span_widest = span_for(SPAN_RAISING, 3.0), span_narrowest = span_for(SPAN_LOWERING, 28.0);
   for (int i = 0; i <= 60; ++i, ++wide_cases)
     wide.run(with("span " + std::to_string(i), [&](Case& c) {
       c.model.span = span_narrowest + (span_widest - span_narrowest) * i / 60.0;
