@@ -176,3 +176,86 @@ the change.
      - moderate
      - None; the 200 MS/s step is a stretch row.
      - step_200msps row.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed from its netlists, benches, logic, notes, a clean-clone CI run and
+the whole-circuit waveforms at all five corners. The three cases of the second reading of the plan
+are R16 (case 1) and the rows above (cases 2 and 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R16
+     - The rail trim cannot restore the end-threshold ratio over temperature and process: it needs
+       0.96 V at ff and 100 C and 1.64 V at ss and 0 C against 1.20 to 1.60 V.
+     - serious
+     - A 2-bit span code of switched first-stage fingers, weighted by k - 8 and chosen at the first
+       secant move.
+     - SPAN_STATUS
+   * - R17
+     - valid rises over a clamped rail trim.
+     - serious
+     - A clamped second move, or a second-round end-point error beyond one span step, fails the
+       calibration: valid stays low, the calibration clock stops and the trims hold.
+     - logic bench, four out-of-range spans with the clock gated and free-running, and a span step
+       1.6 times its design value: passed (``make logic``).
+   * - R18
+     - An ideal probe sits inside the product regulator.
+     - serious
+     - The tap tree and the amplifier input are two ports joined by one net in the top level; the
+       regulator testbench places the probe between them.
+     - regulator bench loop gain: 71 to 80 deg over the corners. LVS waits for the regulator layout.
+   * - R19
+     - The regulator rows cannot fail on a latched loop or a wrong rail, and the bench's phases are
+       not the product's.
+     - serious
+     - A loop gain with no 0 dB crossing gives -180 deg. A start-up counts only when the rail settles
+       within three trim codes of its design value, and a rail that never settles reads 10 us. The
+       hold switch and ``x`` follow the product's phases.
+     - regulator bench at every corner; the planted fault with swapped amplifier inputs fails both
+       regulator rows (-180 deg, 10 us at tt).
+   * - R20
+     - 1.8 V devices on the rail see more than 1.95 V at a 1.96 V rail.
+     - serious
+     - Not yet fixed. The rail switch, its driver and the reference switch need 5 V devices or
+       cascodes.
+     - ratings row on the divider bench: 1.99 V at tt, 1.99 V at ss, 2.04 V at ff (the reference
+       driver's cascode node). Open, listed.
+   * - R21
+     - CI does not fit a 2-core machine.
+     - serious
+     - One whole-circuit bench, monitor, that calibrates once; short block benches; the fault aimed
+       at the regulator bench.
+     - CI_STATUS
+   * - R22
+     - The wake-up margin is thin, with 18 fixed settle cycles after a move.
+     - moderate
+     - Sink and settle counts follow the move's size and direction; the secant step is worked out in
+       the search's last cycle.
+     - logic bench: at most 133 cycles from enable against 135; WAKE_STATUS
+   * - R23
+     - The full-scale step takes 3.65 cycles at fs.
+     - moderate
+     - STEP_FIX
+     - STEP_STATUS
+   * - R24
+     - The regulator's stacked capacitors short ``vcmp`` to ground.
+     - serious
+     - ``vcmp`` on the shared metal 4, metals 3 and 5 on ground.
+     - schematic fixed; LVS waits for the regulator layout.
+   * - R25
+     - Benches feed vdda from an ideal source, and the divider's mode equality rests on uncommitted
+       runs.
+     - moderate
+     - vdda through 0.2 ohm with decoupling of its own in the whole-circuit, regulator and divider
+       benches; a divider bench.
+     - divider_modes row: 0.027 LSB at tt, 0.008 at ss, 0.082 at ff against the 0.05 LSB that the
+       mid-scale budget gives the residual. Open at ff, listed.
