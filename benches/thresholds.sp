@@ -14,7 +14,7 @@ vdda vdda 0 {vdd}
 vreference reference_source 0 {vref}
 rreference reference_source vref 20
 
-* clock, enable, trim code 16 and sink off through kit cells
+* clock, enable, trim code and sink through kit cells
 vclock clock_source 0 dc 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 xclock clock_source 0 0 vdda vdda clock sky130_fd_sc_hd__buf_2
 venable enable_source 0 {vdd}
@@ -22,13 +22,17 @@ xenable enable_source 0 0 vdda vdda en sky130_fd_sc_hd__buf_2
 xsample clock en 0 0 vdda vdda ps sky130_fd_sc_hd__and2_1
 xshare clock en 0 0 vdda vdda ph sky130_fd_sc_hd__nand2_1
 vlow low_source 0 0
-vhigh high_source 0 {vdd}
 xsink low_source 0 0 vdda vdda sink sky130_fd_sc_hd__buf_2
-xr0 low_source 0 0 vdda vdda r0 sky130_fd_sc_hd__buf_2
-xr1 low_source 0 0 vdda vdda r1 sky130_fd_sc_hd__buf_2
-xr2 low_source 0 0 vdda vdda r2 sky130_fd_sc_hd__buf_2
-xr3 low_source 0 0 vdda vdda r3 sky130_fd_sc_hd__buf_2
-xr4 high_source 0 0 vdda vdda r4 sky130_fd_sc_hd__buf_2
+vr0 r0_source 0 0
+vr1 r1_source 0 0
+vr2 r2_source 0 0
+vr3 r3_source 0 0
+vr4 r4_source 0 {vdd}
+xr0 r0_source 0 0 vdda vdda r0 sky130_fd_sc_hd__buf_2
+xr1 r1_source 0 0 vdda vdda r1 sky130_fd_sc_hd__buf_2
+xr2 r2_source 0 0 vdda vdda r2 sky130_fd_sc_hd__buf_2
+xr3 r3_source 0 0 vdda vdda r3 sky130_fd_sc_hd__buf_2
+xr4 r4_source 0 0 vdda vdda r4 sky130_fd_sc_hd__buf_2
 
 xregulator vdda 0 vref en ph ps sink r0 r1 r2 r3 r4 vcmp regulator
 
@@ -42,11 +46,13 @@ cx_wire x 0 50f
 
 * the probes carry the array's own input and supply currents
 vx_probe x x_array 0
-* span code 1, nominal
-xspan0 high_source 0 0 vdda vdda span0 sky130_fd_sc_hd__buf_1
-xspan1 low_source 0 0 vdda vdda span1 sky130_fd_sc_hd__buf_1
-xspan0_b high_source 0 0 vdda vdda span0_b sky130_fd_sc_hd__inv_1
-xspan1_b low_source 0 0 vdda vdda span1_b sky130_fd_sc_hd__inv_1
+* span code, 1 unless a sweep below changes it
+vspan0 span0_source 0 {vdd}
+vspan1 span1_source 0 0
+xspan0 span0_source 0 0 vdda vdda span0 sky130_fd_sc_hd__buf_1
+xspan1 span1_source 0 0 vdda vdda span1 sky130_fd_sc_hd__buf_1
+xspan0_b span0_source 0 0 vdda vdda span0_b sky130_fd_sc_hd__inv_1
+xspan1_b span1_source 0 0 vdda vdda span1_b sky130_fd_sc_hd__inv_1
 xarray vcmp array_ground x_array span0 span1 span0_b span1_b c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 cmp_array
 varray array_ground 0 0
 
@@ -98,6 +104,7 @@ let level = 0
 let td_max = 0
 let low_peak_v = 0
 let capture_errors = 0
+let rail_middle = 0
 
 * The regulator needs many iterations at every DC point, so each threshold is found on a
 * coarse sweep first and then resolved on a short fine sweep around it.
@@ -121,6 +128,7 @@ foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let middle = xthr{$index}
     meas dc rail_at_middle find v(vcmp) at=$&middle
     echo "vcmp_v = $&rail_at_middle"
+    let const.rail_middle = rail_at_middle
   end
   destroy all
 end
@@ -220,4 +228,98 @@ meas tran rail_average avg v(vcmp) from=$&start to=$&stop
 meas tran array_current avg i(varray) from=$&start to=$&stop
 let power_mw = array_current*rail_average*1e3
 echo "power_mw = $&power_mw"
+
+* Span sweeps of comparators 1 and 15 at rail codes 3 and 28, nominal code first. Each
+* threshold is sought on a 1 mV grid in a window predicted from the nominal sweep, which
+* moves by 20 mV until the output crosses inside it.
+setplot const
+compose span0_levels values 0 1 0 1
+compose span1_levels values 0 0 1 1
+compose span_shift values -25m 0 20m 35m
+compose rail_codes values 3 28
+compose bits_low values 1 1 0 0 0
+compose bits_high values 0 0 1 1 1
+let nominal_low = vector(2)
+let nominal_high = vector(2)
+let end_low = vector(2)
+let end_high = vector(2)
+let rail_low = vector(2)
+let rail_high = vector(2)
+let center = 0
+let tries = 0
+let target_ratio = 1.925/1.435
+foreach span 1 0 2 3
+  let level = span0_levels[$span]*supply_volts
+  alter @vspan0[dc] = $&level
+  let level = span1_levels[$span]*supply_volts
+  alter @vspan1[dc] = $&level
+  foreach which 0 1
+    foreach bit 0 1 2 3 4
+      if $which eq 0
+        let level = bits_low[$bit]*supply_volts
+      else
+        let level = bits_high[$bit]*supply_volts
+      end
+      alter @vr{$bit}[dc] = $&level
+    end
+    foreach index 1 15
+      if $span eq 1
+        let sense = 0.21 + 0.35*({$index} gt 8)
+        let const.center = xthr[{$index}-1] + sense*0.4*(rail_codes[$which] - 16)/31
+      else
+        if $index eq 1
+          let const.center = nominal_low[$which] + span_shift[$span]
+        else
+          let const.center = nominal_high[$which] - span_shift[$span]
+        end
+      end
+      let const.tries = 0
+      while tries < 6
+        let low = center - 12m
+        let high = center + 12m
+        dc vx $&low $&high 1m
+        let half = v(vcmp)/2
+        let above = v(c{$index}) gt half
+        let count = mean(above)*length(above)
+        if count < 0.5
+          let const.center = center + 20m
+          let const.tries = tries + 1
+        else
+          if above[0] > 0.5
+            let const.center = center - 20m
+            let const.tries = tries + 1
+          else
+            meas dc fine when v(c{$index})=half rise=1
+            meas dc rail_here find v(vcmp) at=$&fine
+            if $index eq 1
+              let const.end_low[$which] = fine
+              let const.rail_low[$which] = rail_here
+            else
+              let const.end_high[$which] = fine
+              let const.rail_high[$which] = rail_here
+            end
+            let const.tries = 99
+          end
+        end
+        destroy all
+      end
+    end
+    if $span eq 1
+      let const.nominal_low[$which] = end_low[$which]
+      let const.nominal_high[$which] = end_high[$which]
+    end
+  end
+  let ratio_low = end_high[0]/end_low[0]
+  let ratio_high = end_high[1]/end_low[1]
+  let value = 3 + (target_ratio - ratio_low)*25/(ratio_high - ratio_low)
+  echo "span{$span}_rail_code = $&value"
+  let value = (ln(ratio_high) - ln(ratio_low))/25*1e3
+  echo "span{$span}_slope_permille = $&value"
+  if $span eq 1
+    let value = (end_low[1] - end_low[0])/(rail_low[1] - rail_low[0])
+    echo "vcmp_sensitivity1 = $&value"
+    let value = (end_high[1] - end_high[0])/(rail_high[1] - rail_high[0])
+    echo "vcmp_sensitivity15 = $&value"
+  end
+end
 .endc
