@@ -91,6 +91,9 @@ xcapture15 clock c15 0 0 vdda vdda q15 sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
+option noinit
+* a 1 Tohm shunt on every node steadies the nodes that off span switches leave floating
+option rshunt=1e12
 save v(vcmp) i(vx_probe) i(varray) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
 + v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 + v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
@@ -108,7 +111,7 @@ let rail_middle = 0
 
 * The regulator needs many iterations at every DC point, so each threshold is found on a
 * coarse sweep first and then resolved on a short fine sweep around it.
-dc vx 0.46 0.94 4m
+dc vx 0.5 0.9 4m
 let half = v(vcmp)/2
 foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas dc coarse{$index} when v(c{$index})=half rise=1
@@ -230,8 +233,9 @@ let power_mw = array_current*rail_average*1e3
 echo "power_mw = $&power_mw"
 
 * Span sweeps of comparators 1 and 15 at rail codes 3 and 28, nominal code first. Each
-* threshold is sought on a 1 mV grid in a window predicted from the nominal sweep, which
-* moves by 20 mV until the output crosses inside it.
+* threshold is sought on a 1 mV grid in a window predicted from the sweeps before it, which
+* moves by 10 mV until the output crosses inside it. Code 2 sets the scale of the shifts
+* predicted for codes 3 and 0.
 setplot const
 compose span0_levels values 0 1 0 1
 compose span1_levels values 0 0 1 1
@@ -241,6 +245,8 @@ compose bits_low values 1 1 0 0 0
 compose bits_high values 0 0 1 1 1
 let nominal_low = vector(2)
 let nominal_high = vector(2)
+let scale_low = vector(2)
+let scale_high = vector(2)
 let end_low = vector(2)
 let end_high = vector(2)
 let rail_low = vector(2)
@@ -248,7 +254,7 @@ let rail_high = vector(2)
 let center = 0
 let tries = 0
 let target_ratio = 1.925/1.435
-foreach span 1 0 2 3
+foreach span 1 2 3 0
   let level = span0_levels[$span]*supply_volts
   alter @vspan0[dc] = $&level
   let level = span1_levels[$span]*supply_volts
@@ -268,29 +274,29 @@ foreach span 1 0 2 3
         let const.center = xthr[{$index}-1] + sense*0.4*(rail_codes[$which] - 16)/31
       else
         if $index eq 1
-          let const.center = nominal_low[$which] + span_shift[$span]
+          let const.center = nominal_low[$which] + span_shift[$span]*scale_low[$which]
         else
-          let const.center = nominal_high[$which] - span_shift[$span]
+          let const.center = nominal_high[$which] - span_shift[$span]*scale_high[$which]
         end
       end
       let const.tries = 0
-      while tries < 6
-        let low = center - 12m
-        let high = center + 12m
+      while tries < 10
+        let low = center - 6m
+        let high = center + 6m
         dc vx $&low $&high 1m
         let half = v(vcmp)/2
         let above = v(c{$index}) gt half
         let count = mean(above)*length(above)
         if count < 0.5
-          let const.center = center + 20m
+          let const.center = center + 10m
           let const.tries = tries + 1
         else
           if above[0] > 0.5
-            let const.center = center - 20m
+            let const.center = center - 10m
             let const.tries = tries + 1
           else
             meas dc fine when v(c{$index})=half rise=1
-            meas dc rail_here find v(vcmp) at=$&fine
+            let rail_here = mean(v(vcmp))
             if $index eq 1
               let const.end_low[$which] = fine
               let const.rail_low[$which] = rail_here
@@ -307,6 +313,12 @@ foreach span 1 0 2 3
     if $span eq 1
       let const.nominal_low[$which] = end_low[$which]
       let const.nominal_high[$which] = end_high[$which]
+      let const.scale_low[$which] = 1
+      let const.scale_high[$which] = 1
+    end
+    if $span eq 2
+      let const.scale_low[$which] = (end_low[$which] - nominal_low[$which])/span_shift[2]
+      let const.scale_high[$which] = (nominal_high[$which] - end_high[$which])/span_shift[2]
     end
   end
   let ratio_low = end_high[0]/end_low[0]

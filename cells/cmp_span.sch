@@ -172,11 +172,13 @@ C {lab_pin.sym} 480 170 0 1 {name=l30 lab=lower}
 C {lab_pin.sym} 480 200 0 1 {name=l31 lab=vssa}
 C {lab_pin.sym} 480 230 0 1 {name=l32 lab=vssa}
 T {span fingers, gates on x in every state.
-Finger 1 is on from code 1, finger 2 from code 2,
-finger 3 at code 3, so a larger code lowers the threshold.} 480 380 0 0 0.2 0.2 {}
+Finger 1 conducts when either input is high, finger 2 with span1,
+finger 3 when both are high, so each step of the two-bit code adds one.} 480 380 0 0 0.2 0.2 {}
 T {switches in the sources, four times the finger
 (eight for each of a series pair), so their resistance
-takes only a few per cent off a finger's weight} 480 560 0 0 0.2 0.2 {}
+takes only a few per cent off a finger's weight.
+NMOS fingers only: an off PMOS finger couples the step
+of x into stage1 and slowed the decision by up to 2 ns.} 480 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 420 0 0 {name=M9
 W=width_1
 L=length_f
