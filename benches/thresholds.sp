@@ -107,7 +107,6 @@ let level = 0
 let td_max = 0
 let low_peak_v = 0
 let capture_errors = 0
-let rail_middle = 0
 
 * The regulator needs many iterations at every DC point, so each threshold is found on a
 * coarse sweep first and then resolved on a short fine sweep around it.
@@ -131,7 +130,6 @@ foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let middle = xthr{$index}
     meas dc rail_at_middle find v(vcmp) at=$&middle
     echo "vcmp_v = $&rail_at_middle"
-    let const.rail_middle = rail_at_middle
   end
   destroy all
 end
