@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim venv convert test clean
+.PHONY: all netlists cosim venv monitor test clean
 
 all: netlists cosim
 
@@ -25,8 +25,8 @@ test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 # the benches' post scripts run the first python3 on PATH
-convert: all venv
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/hokdroop.toml convert --corner tt
+monitor: all venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/hokdroop.toml monitor --corner tt
 
 netlists: $(NETLISTS)
 

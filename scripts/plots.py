@@ -1,5 +1,5 @@
-# draws doc/transfer.png and doc/inl.png from a ramp run at tt:
-# PYTHONPATH=. python3 scripts/plots.py build/signoff/hokdroop/spec/ramp/tt
+# draws doc/transfer.png and doc/inl.png from a monitor run at tt:
+# PYTHONPATH=. python3 scripts/plots.py build/signoff/hokdroop/spec/monitor/tt
 
 import sys
 from pathlib import Path
@@ -10,26 +10,23 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from hokdroop import ramp
-from hokdroop.record import crossings, load
+from hokdroop import monitor
+from hokdroop.record import load
 
 VDD = 1.8
 PERIOD = 8e-9
 
 
 def main(folder):
-    record = load(Path(folder) / "ramp.dat", ramp.NAMES)
-    valid_on = crossings(record["time"], record["v(valid)"], VDD / 2)[0]
-    codes, rails = ramp.conversions(record, VDD, PERIOD, valid_on, record["time"][-1])
-    bottom = int(np.argmin(rails))
-    codes, rails = codes[bottom:], rails[bottom:]
-    levels, _ = ramp.transitions(codes, rails)
-    inl = (levels - ramp.ideal(np.arange(1, 16))) / ramp.LSB
-    run = f"ramp bench, tt, schematic ({folder})"
+    record = load(Path(folder) / "monitor.dat", monitor.NAMES)
+    _, rails, codes = monitor.ramp_window(monitor.Run(record, VDD, PERIOD))
+    levels, _ = monitor.transitions(codes, rails)
+    inl = (levels - monitor.ideal(np.arange(1, 16))) / monitor.LSB
+    run = f"monitor bench, ramp, tt, schematic ({folder})"
 
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     axis.step(rails, codes, where="post", label="converted")
-    ideal = np.clip(np.floor((rails - ramp.RAIL_LOW) / ramp.LSB), 0, 15)
+    ideal = np.clip(np.floor((rails - monitor.RAIL_LOW) / monitor.LSB), 0, 15)
     axis.step(rails, ideal, where="post", linestyle=":", label="ideal")
     axis.set_xlabel("rail (V)")
     axis.set_ylabel("code")

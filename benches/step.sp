@@ -1,68 +1,0 @@
-hokdroop step: calibration, then full-scale rail steps up and down
-
-.include $ROOT/spice/phases.spice
-.include $ROOT/spice/divider.spice
-.include $ROOT/spice/regulator.spice
-.include $ROOT/spice/encoder.spice
-.include $ROOT/spice/hokdroop.spice
-.options klu
-.model calibration d_cosim simulation="$ROOT/build/cosim/hokdroop_cal.so" delay=50p
-
-.param period={1/fclk}
-.param t_enable=20n
-.param t_up={period/2+180*period+0.4*period}
-.param t_down={t_up+12*period}
-.param t_stop={t_down+12*period}
-.csparam t_stop={t_stop}
-
-* supplies and references through their source impedances
-vdda vdda 0 {vdd}
-vref_source vref_source 0 {vref}
-rref vref_source vref 20
-
-* rail at the centre of code 0, a step to the centre of code 15 and back, 100 ps edges
-vrail_source vrail_source 0 pwl(0 1.4175 {t_up} 1.4175 {t_up+100p} 1.9425 {t_down} 1.9425 {t_down+100p} 1.4175)
-rrail vrail_source vrail 5
-
-* clock and enable through 50 ohm with 100 ps edges
-vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
-rclk clk_source clk 50
-venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd})
-renable enable_source enable 50
-
-xdut vdda 0 vrail vref clk enable code0 code1 code2 code3 valid
-+ trim_offset0 trim_offset1 trim_offset2 trim_offset3 trim_offset4 trim_offset5
-+ trim_rail0 trim_rail1 trim_rail2 trim_rail3 trim_rail4 trim_span0 trim_span1 hokdroop
-
-* a kit buffer on each output
-xload0 code0 0 0 vdda vdda load0 sky130_fd_sc_hd__buf_1
-xload1 code1 0 0 vdda vdda load1 sky130_fd_sc_hd__buf_1
-xload2 code2 0 0 vdda vdda load2 sky130_fd_sc_hd__buf_1
-xload3 code3 0 0 vdda vdda load3 sky130_fd_sc_hd__buf_1
-xload4 valid 0 0 vdda vdda load4 sky130_fd_sc_hd__buf_1
-xload5 trim_offset0 0 0 vdda vdda load5 sky130_fd_sc_hd__buf_1
-xload6 trim_offset1 0 0 vdda vdda load6 sky130_fd_sc_hd__buf_1
-xload7 trim_offset2 0 0 vdda vdda load7 sky130_fd_sc_hd__buf_1
-xload8 trim_offset3 0 0 vdda vdda load8 sky130_fd_sc_hd__buf_1
-xload9 trim_offset4 0 0 vdda vdda load9 sky130_fd_sc_hd__buf_1
-xload10 trim_offset5 0 0 vdda vdda load10 sky130_fd_sc_hd__buf_1
-xload11 trim_rail0 0 0 vdda vdda load11 sky130_fd_sc_hd__buf_1
-xload12 trim_rail1 0 0 vdda vdda load12 sky130_fd_sc_hd__buf_1
-xload13 trim_rail2 0 0 vdda vdda load13 sky130_fd_sc_hd__buf_1
-xload14 trim_rail3 0 0 vdda vdda load14 sky130_fd_sc_hd__buf_1
-xload15 trim_rail4 0 0 vdda vdda load15 sky130_fd_sc_hd__buf_1
-xload16 trim_span0 0 0 vdda vdda load16 sky130_fd_sc_hd__buf_1
-xload17 trim_span1 0 0 vdda vdda load17 sky130_fd_sc_hd__buf_1
-
-.control
-set num_threads=1
-* xspice devices would otherwise force trtol to 1 and multiply the time steps
-set xtrtol=7
-save v(clk) v(vrail_source) v(valid) v(code0) v(code1) v(code2) v(code3)
-tran 50p $&t_stop
-linearize
-set wr_singlescale
-set wr_vecnames
-wrdata step.dat v(clk) v(vrail_source) v(valid) v(code0) v(code1) v(code2) v(code3)
-.endc
-.end
