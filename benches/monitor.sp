@@ -1,4 +1,4 @@
-hokdroop monitor: power-down, calibration, code centres, full-scale steps, ramp, power-down again
+hokdroop monitor: power-down, calibration, code centres, ramp, full-scale steps, power-down again
 
 .include $ROOT/spice/phases.spice
 .include $ROOT/spice/divider.spice
@@ -8,18 +8,18 @@ hokdroop monitor: power-down, calibration, code centres, full-scale steps, ramp,
 .options klu
 .model calibration d_cosim simulation="$ROOT/build/cosim/hokdroop_cal.so" delay=50p
 
-* stimulus times in clock periods; rising clock edges fall at half a period
+* stimulus times in clock periods, with the rising clock edges at k + 0.5 periods
 .param period={1/fclk}
 .param t_enable={3*period}
 .param t_centres={157.6*period}
 .param dwell={3*period}
-.param t_down={t_centres+48.3*period}
-.param t_up={t_down+6*period}
-.param t_ramp={t_up+6*period}
+.param t_ramp={t_centres+16*dwell}
 .param ramp_cycles=260
-.param t_end={t_ramp+100p+ramp_cycles*period}
-.param t_sleep={t_end+2*period}
-.param t_stop={t_sleep+300n}
+.param t_top={t_ramp+100p+ramp_cycles*period}
+.param t_down={t_centres+16*dwell+263.3*period}
+.param t_up={t_down+24*period}
+.param t_sleep={t_up+8*period}
+.param t_stop={t_sleep+400n}
 .csparam t_stop={t_stop}
 
 * analog supply through 0.2 ohm onto 270 pf of mim decoupling
@@ -30,8 +30,9 @@ xdecap vdda 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=150 m=150
 vref_source vref_source 0 {vref}
 rref vref_source vref 20
 
-* mid-scale through calibration, the centres 1.4175 + 0.035 k V, steps between the end centres,
-* then 1.39 V upwards at 2.24 mV a conversion
+* mid-scale through calibration, the centres 1.4175 + 0.035 k V, 1.39 V upwards at 2.24 mV a
+* conversion, then steps between the end centres; code 0 is held until the comparator rail has
+* settled to its low-code level, so that the upward step starts from the worst case
 vrail_source vrail_source 0 pwl(0 1.68 {t_centres} 1.68
 + {t_centres+100p} 1.4175 {t_centres+1*dwell} 1.4175 {t_centres+1*dwell+100p} 1.4525
 + {t_centres+2*dwell} 1.4525 {t_centres+2*dwell+100p} 1.4875 {t_centres+3*dwell} 1.4875
@@ -43,8 +44,9 @@ vrail_source vrail_source 0 pwl(0 1.68 {t_centres} 1.68
 + {t_centres+11*dwell} 1.7675 {t_centres+11*dwell+100p} 1.8025 {t_centres+12*dwell} 1.8025
 + {t_centres+12*dwell+100p} 1.8375 {t_centres+13*dwell} 1.8375 {t_centres+13*dwell+100p} 1.8725
 + {t_centres+14*dwell} 1.8725 {t_centres+14*dwell+100p} 1.9075 {t_centres+15*dwell} 1.9075
-+ {t_centres+15*dwell+100p} 1.9425 {t_down} 1.9425 {t_down+100p} 1.4175 {t_up} 1.4175 {t_up+100p} 1.9425
-+ {t_ramp} 1.9425 {t_ramp+100p} 1.39 {t_end} {1.39+2.24e-3*ramp_cycles})
++ {t_centres+15*dwell+100p} 1.9425 {t_ramp} 1.9425 {t_ramp+100p} 1.39
++ {t_top} {1.39+2.24e-3*ramp_cycles} {t_top+100p} 1.9425
++ {t_down} 1.9425 {t_down+100p} 1.4175 {t_up} 1.4175 {t_up+100p} 1.9425)
 rrail vrail_source vrail 5
 
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
@@ -79,15 +81,15 @@ xload17 trim_span1 0 0 vload vload load17 sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-* xspice devices would otherwise force trtol to 1; 14 halves the time points of the default 7 and
-* leaves the calibration's decisions and the rail's average unchanged
-set xtrtol=14
+* xspice devices would otherwise force trtol to 1 and multiply the time steps; a looser xtrtol of
+* 14 with a 1 ns step cap halved the time points but moved the trims and gave false ramp codes
+set xtrtol=7
 save v(clk) v(enable) v(vrail_source) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(trim_offset0) v(trim_offset1) v(trim_offset2) v(trim_offset3) v(trim_offset4) v(trim_offset5)
 + v(trim_rail0) v(trim_rail1) v(trim_rail2) v(trim_rail3) v(trim_rail4) v(trim_span0) v(trim_span1)
 + v(xdut.vcmp) i(vdda)
 rusage all
-tran 100p $&t_stop 0 1n
+tran 100p $&t_stop
 rusage all
 set wr_singlescale
 set wr_vecnames

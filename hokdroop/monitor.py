@@ -12,8 +12,8 @@ MIDSCALE = 8
 CENTRE_TOLERANCE = 1e-3
 RAMP_MIN_CONVERSIONS = 100
 SHIFT_CYCLES = 8
-SLEEP_SETTLE = 200e-9
-SLEEP_WINDOW_MIN = 50e-9
+SLEEP_SETTLE = 300e-9
+SLEEP_WINDOW_MIN = 80e-9
 
 CODE_BITS = [f"v(code{bit})" for bit in range(4)]
 OFFSET_BITS = [f"v(trim_offset{bit})" for bit in range(6)]
@@ -187,6 +187,7 @@ def steps(run):
         raise RecordError("valid is not high before the first step")
     result = {}
     for number, (start, level, stop) in enumerate(found, start=1):
+        stop = min(stop, run.valid_off)
         instants = np.arange(start, stop, run.period / 20)
         codes = run.codes_at(instants)
         wrong = np.nonzero((codes != ideal_code(level)) | ~run.valid_at(instants))[0]
@@ -277,14 +278,15 @@ def ripple(run):
 
 
 def sleep(run):
-    # the comparator rail discharges for about 150 ns after enable falls, while the comparator outputs
-    # pass through mid-rail, so the current is taken after it has settled
+    # the comparator rail takes about 280 ns to discharge after enable falls, while the comparator
+    # outputs pass through mid-rail, so the current is taken after that and over whole clock cycles
     if run.enable_off is None:
         raise RecordError("enable never falls, so no power-down follows the conversions")
-    start, stop = run.enable_off + SLEEP_SETTLE, run.time[-1]
-    if stop - start < SLEEP_WINDOW_MIN:
-        raise RecordError(f"power-down lasts {(stop - run.enable_off) * 1e9:.0f} ns, too short to settle")
-    return {"sleep_ua": -1e6 * average(run.time, run.record["i(vdda)"], start, stop)}
+    edges = crossings(run.time, run.record["v(clk)"], run.threshold)
+    edges = edges[edges > run.enable_off + SLEEP_SETTLE]
+    if len(edges) < 2 or edges[-1] - edges[0] < SLEEP_WINDOW_MIN:
+        raise RecordError(f"power-down lasts {(run.time[-1] - run.enable_off) * 1e9:.0f} ns, too short to settle")
+    return {"sleep_ua": -1e6 * average(run.time, run.record["i(vdda)"], edges[0], edges[-1])}
 
 
 def figures(record, vdd, period):
@@ -307,9 +309,10 @@ def main():
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    # a part that cannot be measured leaves its figures out, which fails their rows alone
     for error in errors:
         print(f"monitor: {error}", file=sys.stderr)
-    return 1 if errors else 0
+    return 0 if result else 1
 
 
 if __name__ == "__main__":

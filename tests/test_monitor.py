@@ -9,13 +9,13 @@ from tests.synthetic import PERIOD, STEP, VDD, write
 ENABLE_ON = 3 * PERIOD
 CENTRES = 157.6 * PERIOD
 DWELL = 3 * PERIOD
-DOWN = CENTRES + 48.3 * PERIOD
-UP = DOWN + 6 * PERIOD
-RAMP = UP + 6 * PERIOD
+RAMP = CENTRES + 16 * DWELL
 RAMP_CYCLES = 260
-RAMP_END = RAMP + 100e-12 + RAMP_CYCLES * PERIOD
-ENABLE_OFF = RAMP_END + 2 * PERIOD
-STOP = ENABLE_OFF + 300e-9
+TOP = RAMP + 100e-12 + RAMP_CYCLES * PERIOD
+DOWN = CENTRES + 16 * DWELL + 263.3 * PERIOD
+UP = DOWN + 24 * PERIOD
+ENABLE_OFF = UP + 8 * PERIOD
+STOP = ENABLE_OFF + 400e-9
 VALID_ON = ENABLE_ON + 1070e-9
 
 CONVERTING_MA = 1.2
@@ -25,13 +25,12 @@ VCMP = 1.406
 
 def rail_source(time):
     changes = [(0, 1.68)] + [(CENTRES + code * DWELL, monitor.centre(code)) for code in range(16)]
-    changes += [(DOWN, monitor.centre(0)), (UP, monitor.centre(15))]
+    changes += [(TOP, monitor.centre(15)), (DOWN, monitor.centre(0)), (UP, monitor.centre(15))]
     rail = np.full_like(time, 1.68)
     for when, value in changes:
         rail = np.where(time >= when, value, rail)
-    rising = 1.39 + 2.24e-3 * (time - RAMP) / PERIOD
-    rail = np.where(time >= RAMP, np.minimum(rising, 1.39 + 2.24e-3 * RAMP_CYCLES), rail)
-    return rail
+    ramp = (time >= RAMP) & (time < TOP)
+    return np.where(ramp, 1.39 + 2.24e-3 * (time - RAMP) / PERIOD, rail)
 
 
 def logic(time, changes, width):
@@ -43,7 +42,7 @@ def logic(time, changes, width):
 
 
 def record(transitions=None, valid_on=VALID_ON, trim_changes=(), latency=None, stuck=None,
-           reverse_at=None, ripple=(), shift_mv=0.0, sleep_ua=SLEEP_UA, stop=STOP):
+           reverse_at=None, ripple=(), shift_mv=0.0, sleep_ua=SLEEP_UA, clock_ua=0.0, stop=STOP):
     """A converter with the given transition levels and two edges of latency, 0.3 ns clock to output.
 
     latency maps a step number to its own latency in edges, stuck a step number to a final code, and
@@ -58,7 +57,7 @@ def record(transitions=None, valid_on=VALID_ON, trim_changes=(), latency=None, s
     if reverse_at is not None:
         codes[np.searchsorted(edges, reverse_at)] -= 1
     outputs = [(0.0, 0)] + [(edge + PERIOD + 0.3e-9, int(code)) for edge, code in zip(edges, codes)]
-    for number, when, before, following in ((1, DOWN, 15, UP), (2, UP, 0, RAMP)):
+    for number, when, before, following in ((1, DOWN, 15, UP), (2, UP, 0, ENABLE_OFF)):
         if when + 4 * PERIOD > stop:
             continue
         first = np.nonzero(edges > when)[0][0]
@@ -77,7 +76,8 @@ def record(transitions=None, valid_on=VALID_ON, trim_changes=(), latency=None, s
     vcmp = np.where(time > ENABLE_OFF, VCMP * np.exp(-(time - ENABLE_OFF) / 40e-9), vcmp)
 
     supply = np.where(time < ENABLE_ON, sleep_ua * 1e-6, CONVERTING_MA * 1e-3)
-    supply = np.where(time > ENABLE_OFF, sleep_ua * 1e-6 + 60e-6 * (time < ENABLE_OFF + 150e-9), supply)
+    supply = np.where(time > ENABLE_OFF, sleep_ua * 1e-6 + 60e-6 * (time < ENABLE_OFF + 280e-9), supply)
+    supply = supply + 2e-6 * clock_ua * (time > ENABLE_OFF) * (phase < 0.5)
 
     columns = {
         "time": time,
@@ -144,7 +144,7 @@ def test_step_takes_the_worst_of_unequal_steps_in_either_order(down, up):
 def test_a_wrong_final_code_fails_the_step():
     result = figures(record(stuck={2: 13}))
     assert result["step2_code"] == 13
-    assert result["step_cycles"] == pytest.approx(6, abs=0.01)
+    assert result["step_cycles"] == pytest.approx(8, abs=0.02)
 
 
 def test_one_code_off_is_allowed_two_are_not():
@@ -227,8 +227,12 @@ def test_sleep_current_leaves_out_the_discharge():
     assert figures(record(sleep_ua=1.5))["sleep_ua"] == pytest.approx(1.5, rel=1e-3)
 
 
+def test_sleep_current_takes_whole_clock_cycles():
+    assert figures(record(clock_ua=0.04))["sleep_ua"] == pytest.approx(SLEEP_UA + 0.04, abs=1e-3)
+
+
 def test_short_power_down_fails():
-    result, errors = monitor.figures(record(stop=ENABLE_OFF + 220e-9), VDD, PERIOD)
+    result, errors = monitor.figures(record(stop=ENABLE_OFF + 360e-9), VDD, PERIOD)
     assert "sleep_ua" not in result
     assert any(error.startswith("sleep") for error in errors)
 
@@ -265,12 +269,13 @@ def test_main_reports_a_missing_setting(tmp_path, monkeypatch):
     assert monitor.main() == 1
 
 
-def test_main_prints_figures_and_fails_on_a_missing_part(tmp_path, monkeypatch, capsys):
+def test_main_leaves_out_the_figures_of_a_missing_part(tmp_path, monkeypatch, capsys):
     write(tmp_path / "monitor.dat", record(stop=RAMP))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_FCLK", "125e6")
-    assert monitor.main() == 1
+    monitor.main()
     output = capsys.readouterr()
     assert "code_errors = 0" in output.out
+    assert "inl_max_lsb" not in output.out
     assert "no ramp" in output.err
