@@ -61,11 +61,11 @@ sign-off: its last line gives the verdict, and only `SIGNOFF PASS` is signed off
 with those tools installed, two commands do the rest:
 
 ```
-make convert    # netlists, calibration library, Python environment, then the convert bench at tt
+make monitor    # netlists, calibration library, Python environment, then the monitor bench at tt
 make test       # unit tests of the benches' measurements and the encoder check's generator
 ```
 
-`make convert` prints each code centre's code (`centre0_code` to `centre15_code`), the wake-up time and
+`make monitor` prints each code centre's code (`centre0_code` to `centre15_code`), the wake-up time and
 both trims. CI runs `bash .ci/run`, which installs what it uses, runs the tests and then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A whole `signoff run` took 48 minutes of wall time (375 CPU minutes) on 8 cores, above the 30 minutes CI aims at; the whole-circuit benches, each of which calibrates before it measures, take 14 to 25 minutes a corner.
 
