@@ -23,6 +23,11 @@ Comparators
    device a side, sized so that its switching voltage is 0.560 + 0.014 k V at a 1.40 V rail; the second
    stage carries the diode-connected feedback devices, each bypassed by a switch from the stage input so
    that the output reaches both rails. A dummy at each end keeps the array regular for its layout.
+   Every comparator but comparator 8 has three NMOS fingers beside its first-stage input device,
+   gates on ``x`` and switches in their sources, weighted by its distance from mid-scale. The 2-bit
+   span code turns them on above mid-scale and off below it as the code rises, which narrows the
+   span of the thresholds and moves the rail code that restores it by 16 to 19 codes a step. Span
+   code 1 places the thresholds at tt, 27 C and a 1.40 V rail.
 
 Regulator
    A five-transistor OTA compares a 5-bit res_high_po tap with a held copy of ``vref`` and drives an lvt
@@ -41,11 +46,15 @@ Calibration
 After ``enable`` rises the logic waits 40 cycles for the regulator, then runs two interleaved 6-bit
 searches of the ratio trim with the reference on 12 units against comparator 1 and on 16 units against
 comparator 15. Their difference against its ideal (-0.83 steps, from the known 0.14 LSB offsets of the
-two end points) gives a rail trim move; after 18 cycles of settling both searches run again and a second
-move follows, using the measured slope when the first move was 8 codes or more. A last search with the
-reference on 14 units plus the half-step capacitor, against comparator 8, sets the ratio trim. ``valid``
-rises with the first code converted on the final trims, and the calibration clock stops. A search that
-ends on code 0 or 63 restarts the calibration with ``valid`` low.
+two end points) gives the rail code that restores the span. The first move picks the span code that
+places this rail code nearest mid-range, 18 codes a span step, and sets both. After a wait that follows
+the move's size and direction (with the sink on for one cycle a code on a downward move), both
+searches run again and a second move sets the rail alone. A last search with the reference on 14 units
+plus the half-step capacitor, against comparator 8, sets the ratio trim. ``valid`` rises with the first
+code converted on the final trims, and the calibration clock stops. A search that ends on code 0 or 63
+restarts the calibration with ``valid`` low. A second move clamped at rail code 0 or 31, or a second
+round whose end-point error exceeds one span step, is a failed calibration: ``valid`` stays low, the
+calibration clock stops and the trims hold where it stopped until ``enable`` falls.
 
 Ports
 -----
@@ -77,7 +86,7 @@ Ports
    * - ``valid``
      - output
      - high from the first calibrated code until ``enable`` falls
-   * - ``trim_offset[5:0]``, ``trim_rail[4:0]``
+   * - ``trim_offset[5:0]``, ``trim_rail[4:0]``, ``trim_span[1:0]``
      - output
      - calibration results
 

@@ -63,6 +63,28 @@ Decision at the lowest comparator rail
    At a 1.20 V comparator rail the first stages at ss and sf no longer reach a decision within the
    evaluation (9 of 15 undecided after 5.5 ns at ss). It stands open with the span of the thresholds.
 
+Rail trim alone could not restore the span
+   The end-threshold ratio needs a comparator rail from 0.96 V (ff, 100 C) to 1.64 V (ss, 0 C), and
+   the rail trim gives 1.20 to 1.60 V. At ff the first cut's calibration stopped at rail code 0 with
+   one code centre two codes off and 1.95 LSB of INL. Each comparator except comparator 8 now has a
+   2-bit span code of switched first-stage fingers, weighted by its distance from mid-scale, which
+   moves the rail code that restores the ratio by 16 to 19 codes a step.
+
+Off PMOS span fingers slowed the decision
+   The plan placed PMOS fingers below mid-scale. A PMOS finger switched off in its source stays joined
+   to the first-stage output, so the reset step of ``x`` couples through its gate into that output
+   and its floating source dumps charge there. The worst decision time at tt went from 2.14 to
+   2.99 ns, and 4.5 ns for one comparator at code 0. Every finger is now NMOS, and the comparators
+   below mid-scale take the complements of the span bits, so that their fingers turn off as the code
+   rises.
+
+Binary fingers crowded the upper span codes
+   The threshold follows the logarithm of the first stage's width ratio, so binary fingers put span
+   codes 2 and 3 within about 3 rail codes of each other. Each comparator now has three fingers
+   behind parallel, single and series switches, a thermometer code, with uneven threshold steps of
+   -25, +20 and +35 mV at the end comparators, because equal steps gave rail steps of 15, 19 and 31
+   codes.
+
 Regulator
 ---------
 
@@ -138,6 +160,25 @@ Logic bench held the span to a whole step
    step of span error moves the end transitions by 0.05 LSB, so the bench now holds the residual to the
    plan's budget for the span trim's resolution, 0.17 LSB at transitions 1 and 15.
 
+Settle wait fixed at the slowest move
+   The calibration waited 18 cycles after every rail move, which gave 1168 ns from enable to valid at
+   ff. At ff the sink draws about 18 mV a cycle against 12.9 mV a code, so a downward move
+   undershoots, and a one-code move still needs 9 cycles after the sink. The waits now follow the
+   move's size and direction, from a rail-move deck at ff and ss (``benches/logic/rail_moves.sp``),
+   and the first move only needs the rail within 3 mV. The secant step is worked out in the last
+   cycle of the end-point searches for both outcomes of the last bit, and the measured slope, which
+   would now include a span step, is no longer used.
+
+Logic bench regulator faster than the transistors
+   The logic bench's regulator model sank 10 mV a cycle, less than one code, and settled with a
+   2-cycle time constant. Downward moves then ended above their target and drifted down. The model
+   is refitted to the rail-move deck at ff (5.5-cycle time constant, slew above 20 mV of error, sink
+   of 18 mV a cycle).
+
+Icarus rejects array parameters
+   Icarus 13 rejects packed and unpacked array localparams, so the calibration's wait tables are
+   flat vectors of 6-bit fields.
+
 Benches
 -------
 
@@ -167,7 +208,26 @@ Code centre read on a passing ramp
    at least two clock periods at its level.
 
 Power-down current read during the comparator rail's discharge
-   The comparator rail takes about 150 ns to discharge after enable falls. Meanwhile the comparator
-   outputs sit between the rails at the capture flip-flop inputs, and the supply current reached 60 uA.
-   The power-down current is now taken over the last 150 ns of a 400 ns power-down, where it has
-   settled below 1 uA.
+   After enable falls, the comparator outputs pass through mid-rail at the capture flip-flop inputs
+   while the comparator rail discharges, and the supply current peaks at about 50 uA. With the larger
+   output capacitor and the span fingers the rail takes about 280 ns to discharge, and a window from
+   200 ns read 0.22 uA at tt. The power-down current is now averaged over whole clock cycles from
+   300 ns after enable falls, where it reads 0.02 uA at tt.
+
+Looser solver settings gave false codes
+   To shorten the monitor testbench, an XSPICE truncation tolerance of 14 with a 1 ns step cap
+   halved the time points but moved both trims by a code and gave false codes on the ramp. A 1 ns
+   cap alone also moved the trims, and chgtol of 1e-13 or xtrtol of 28 changed calibration
+   decisions. The testbench keeps xtrtol at 7 and a 100 ps step with no cap.
+
+Upward step measured from an unsettled comparator rail
+   At fs the comparator rail sits 13 mV higher at code 0 than at code 15 and settles with a time
+   constant of about 5 cycles. Held at code 0 for only 6 cycles, the rail had not risen, and the
+   upward step took 1.65 cycles where a settled rail gives 3.65, because the raised rail lifts
+   comparator 15's threshold past the code 15 centre until it settles. Code 0 is now held for 24
+   cycles ahead of the upward step. The cause, the rail's load regulation, stands open.
+
+One missing part voided every figure
+   When the monitor's post script exited on one part it could not measure, signoff discarded every
+   figure of the run. A part that cannot be measured now leaves only its own figures out.
+

@@ -17,41 +17,46 @@ within about a microsecond.
                               d_cosim)  ◄──────── comparators 1, 8, 15 ◄─────────┘
 ```
 
-The first cut is built from schematics: every analog block is transistors, the logic around them is kit
-cells, and the calibration runs as SystemVerilog inside ngspice. Nothing is drawn yet.
+Every analog block is transistors from schematics, the logic around them is kit cells, and the
+calibration runs as SystemVerilog inside ngspice. A 2-bit span code of switched first-stage fingers in
+the comparators, chosen by the calibration's first rail move, keeps the rail trim inside its range over
+process and temperature. Nothing is drawn yet.
 
 ## Results
 
-Figures from `signoff run signoff/hokdroop.toml` (verdict SIGNOFF OPEN) on the schematic (junction areas and estimated wire
-loads, no layout), at the typical corner (tt, 1.80 V, 27 C) unless the row says otherwise. The run's
-full table is `build/signoff/hokdroop/spec/table.md`; rows not met stand in `signoff/pending`.
+The figures come from the schematic (junction areas and estimated wire loads, no layout). The monitor
+rows at tt and the 200 MS/s run come from `signoff sim signoff/hokdroop.toml monitor --corner tt`, those
+at ff and fs from the clean-clone CI run `signoff run signoff/hokdroop.toml`, and those at ss and sf
+from `signoff sim signoff/hokdroop.toml monitor --corner ss,sf`, all on the same netlists; the other
+rows come from the CI run. A run's full table is `build/signoff/hokdroop/spec/table.md`, and every row
+not met stands in `signoff/pending`.
 
-| Row | Limit | tt | Worst over the corners | Status |
-|---|---|---|---|---|
-| code centres more than one code off, tt alone (function_typical) | 0 | 0 | | met |
-| code centres more than one code off (function) | 0 | 0 | 1 at ff | open |
-| enable to first valid code (wake) | 1200 ns | 1064 ns | 1168 ns at ff | met |
-| valid high while a trim still changes (valid_after_calibration) | 0 | 0 | 0 | met |
-| power-down current (sleep_current) | 2 uA | 0.048 uA | tt only | met, calibration logic's leakage not yet included |
-| mid-scale transition error (midscale_error) | ±0.5 LSB | -0.005 LSB | -0.20 LSB at sf | met on the schematic, the array is not yet extracted |
-| INL against 1.400 + 0.035 k V (inl) | 1 LSB | 0.30 LSB | 1.94 LSB at ff | open |
-| code reversals on the ramp (monotonic) | 0 | 0 | 0 | met |
-| comparator rail ripple (ripple) | 3.5 mV | 2.46 mV | 2.77 mV at fs | met |
-| analog supply power at 125 MS/s (power) | 3 mW | 2.22 mW | tt only | met, calibration logic stopped, its leakage not included |
-| cycles from a full-scale step to the code (step) | 3 | 1.65 | 12 at ff, 3.65 at fs | open |
-| the same at 200 MS/s (step_200msps, stretch) | 3 | 1.70 | tt only | met |
-| DNL over 30 mismatch samples (dnl) | 0.6 LSB | 0.44 LSB, worst sample | tt only | met |
-| regulator phase margin (regulator_stability) | 45 deg | 71.1 deg | 71.1 deg at tt | met |
-| regulator start-up (regulator_startup) | 300 ns | 202 ns | 254 ns at ss | met |
-| model against transistors (model_agreement) | 0.25 LSB | | | not built |
-| model ENOB, 10 MHz sine (model_enob, stretch) | 3.6 bits | | | not built |
-| logic bench failures (logic_bench) | 0 | 0 | | met |
-| outputs unknown after reset (logic_reset) | 0 | 0 | | met |
-| setup and hold slack, routing (logic_setup_slack, logic_hold_slack, logic_route) | | | | not built |
+| Row | Limit | tt | ss | ff | sf | fs | Status |
+|---|---|---|---|---|---|---|---|
+| code centres more than one code off (function_typical, function) | 0 | 0 | SS_CODE | 0 | SF_CODE | 0 | ROW_FUNCTION |
+| enable to first valid code (wake) | 1200 ns | 941 | SS_WAKE | 956 | SF_WAKE | 924 | ROW_WAKE |
+| valid high while a trim still changes (valid_after_calibration) | 0 | 0 | SS_VALID | 0 | SF_VALID | 0 | ROW_VALID |
+| power-down current (sleep_current) | 2 uA | 0.016 | | | | | met at tt, the calibration logic's leakage not included |
+| mid-scale transition error (midscale_error) | ±0.5 LSB | 0.05 | SS_MID | 0.31 | SF_MID | 0.12 | ROW_MID on the schematic, the array not extracted |
+| INL against 1.400 + 0.035 k V (inl) | 1 LSB | 0.46 | SS_INL | 0.43 | SF_INL | 0.33 | ROW_INL |
+| code reversals on the ramp (monotonic) | 0 | 0 | SS_REV | 0 | SF_REV | 0 | ROW_REV |
+| comparator rail ripple (ripple) | 3.5 mV | 2.53 | SS_RIP | 4.06 | SF_RIP | 4.33 | open |
+| analog supply power at 125 MS/s (power) | 3 mW | 2.19 | | | | | met at tt, the calibration logic's power not included |
+| cycles from a full-scale step to the code (step) | 3 | 1.65 | SS_STEP | 2.65 | SF_STEP | 1.65 | ROW_STEP |
+| the same at 200 MS/s (step_200msps, stretch) | 3 | 2.70 | | | | | met at tt |
+| DNL over 30 mismatch samples (dnl) | 0.6 LSB | 0.39, worst sample | | | | | met |
+| regulator phase margin (regulator_stability) | 45 deg | 71.0 | 80.2 | 73.2 | 72.6 | 72.5 | met |
+| regulator start-up (regulator_startup) | 300 ns | 209 | 262 | 184 | 214 | 200 | met |
+| model against transistors (model_agreement) | 0.25 LSB | | | | | | not built |
+| model ENOB, 10 MHz sine (model_enob, stretch) | 3.6 bits | | | | | | not built |
+| logic bench failures (logic_bench), unknowns after reset (logic_reset) | 0 | 0, 0 | | | | | met |
+| setup and hold slack, routing (logic_setup_slack, logic_hold_slack, logic_route) | | | | | | | not built |
+| calibration less conversion charge on `x` (divider_modes, own row) | ±0.05 LSB | 0.029 | 0.009 | 0.082 | | | open at ff |
+| largest terminal-pair voltage of a 1.8 V device on the rail (ratings, own row) | 1.95 V | 1.99 | 1.99 | 2.04 | | | open |
 
-The corners are tt (1.80 V, 27 C), ss (1.71 V, 0 C), ff (1.89 V, 100 C), sf and fs (1.80 V, 27 C).
-The failures at ff come from the comparators' span, which grows with temperature faster than the rail
-trim can correct; `signoff/pending` gives each open row's reason.
+The calibration chose span code 1 at tt, SS_SPANTEXT, 3 at ff (rail code 9), SF_SPANTEXT and 2 at fs
+(rail code 21). The ripple misses at ff and fs come from the extra load that the span fingers put on the
+comparator rail at the higher span codes, worst at code 0 and at the full-scale steps.
 
 ## Running it
 
@@ -65,9 +70,19 @@ make monitor    # netlists, calibration library, Python environment, then the mo
 make test       # unit tests of the benches' measurements and the encoder check's generator
 ```
 
-`make monitor` prints each code centre's code (`centre0_code` to `centre15_code`), the wake-up time and
-both trims. CI runs `bash .ci/run`, which installs what it uses, runs the tests and then
-`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. A whole `signoff run` took 48 minutes of wall time (375 CPU minutes) on 8 cores, above the 30 minutes CI aims at; the whole-circuit benches, each of which calibrates before it measures, take 14 to 25 minutes a corner.
+`make monitor` prints each code centre's code (`centre0_code` to `centre15_code`), the wake-up time,
+the three trims and every figure of the whole-circuit rows. `make crossings` runs the block benches once
+at the specification's crossings (doc/crossings.rst). CI runs `bash .ci/run`, which installs what it
+uses, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending` and its own wall and CPU minutes.
+
+The last clean-clone run of `.ci/run` on 8 cores took 56 minutes of wall time, with three of the six
+monitor runs stopped by their 45-minute time-out under the run's full load (the time-out is now 90
+minutes). Its completed simulations took 124 CPU minutes of analysis and the three stopped ones 135,
+so a whole run takes about 290 CPU minutes and about 70 minutes of wall time on 8 cores. That is above
+the 30 minutes of wall time CI aims at and the 150 CPU minutes that a 2-core machine would need to
+finish within 120 minutes. A monitor run takes 25 to 28 CPU minutes alone, three quarters of it in
+device evaluation, and every solver setting that would have shortened it changed the calibration.
 
 ## Layout of the repository
 
@@ -76,7 +91,9 @@ both trims. CI runs `bash .ci/run`, which installs what it uses, runs the tests 
 | `cells/` | xschem leaf schematics; `scripts/` holds the generators of the array and regulator sheets |
 | `spice/` | the levels above the leaves: divider, regulator, phases, encoder, top level |
 | `rtl/` | calibration logic |
-| `benches/` | ngspice decks; the logic bench and reset test in `benches/logic/` |
+| `benches/` | ngspice decks (monitor, thresholds, regulator, divider); the logic bench, reset test and development decks in `benches/logic/` |
 | `hokdroop/` | the benches' measurements (Python) |
 | `signoff/` | configuration, the copy of the locked limits, and the pending list |
-| `doc/` | datasheet, design review, design notes |
+| `crossings/` | configuration of the crossings run, outside CI |
+| `tests/` | unit tests of the measurements; planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes, crossings |
