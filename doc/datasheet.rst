@@ -93,8 +93,9 @@ Ports
 Performance
 -----------
 
-Figures from ``signoff run signoff/hokdroop.toml`` on the schematic at tt (1.80 V, 27 C); the README
-gives the corners.
+Figures at tt (1.80 V, 27 C) on the schematic, from ``signoff sim signoff/hokdroop.toml monitor
+--corner tt`` for the whole-circuit figures and from the clean-clone ``signoff run
+signoff/hokdroop.toml`` for the others. The README gives every row at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -102,40 +103,41 @@ gives the corners.
    * - Quantity
      - Value
    * - enable to first valid code
-     - 1064 ns
+     - 941 ns
    * - calibrated trims
-     - ratio 31, rail 13
+     - ratio 31, rail 11, span 1
    * - INL, largest of the 15 transitions
-     - 0.30 LSB
+     - 0.46 LSB
    * - mid-scale transition error
-     - -0.005 LSB
+     - 0.05 LSB
    * - DNL, worst of 30 mismatch samples
-     - 0.44 LSB
+     - 0.39 LSB
    * - full-scale step to the right code
-     - 1.65 cycles (1.70 at 200 MS/s)
+     - 1.65 cycles (2.70 at 200 MS/s)
    * - comparator rail ripple
-     - 2.46 mV peak to peak
+     - 2.53 mV peak to peak
    * - comparator rail shift across valid
-     - 0.05 mV
+     - 1.8 mV
    * - analog supply power at 125 MS/s
-     - 2.22 mW
+     - 2.19 mW
    * - power-down current
-     - 0.048 uA
+     - 0.016 uA
    * - regulator phase margin, start-up
-     - 71.1 deg, 202 ns
+     - 71.0 deg, 209 ns
 
 The calibration logic's own supply is not included, because d_cosim draws none; its clock stops at
-valid, and its leakage waits for the flow's estimate. The plots below come from the same run's ramp
-bench at tt (``scripts/plots.py``).
+valid, and its leakage waits for the flow's estimate. The plots below come from the same monitor run's
+ramp at tt (``scripts/plots.py``).
 
 .. image:: transfer.png
 .. image:: inl.png
 
-Limits of this first cut
-------------------------
+Limits of this cut
+------------------
 
-The span of the thresholds grows with temperature and process faster than the rail trim can follow: at
-ff and 100 C the trim reaches its end and the transfer is too wide, and at ss and 0 C it reaches its
-other end. The rail switch sees 1.96 V from gate to source at the top of the rail range. The calibration
-logic's own leakage and power are not in the supply figures until its flow is run. The array is not yet
-drawn, so every figure comes from the schematic. These items stand in ``signoff/pending``.
+The comparator rail ripple exceeds 3.5 mV at ff and fs, where calibration chooses span codes 3 and 2
+and the span fingers load the rail more. The rail moves with the array's load by up to 4 mV across
+valid. At a 1.96 V rail the rail switch, its driver and the reference switch, all 1.8 V devices, see up
+to 2.04 V. At ss the array decides in 3.2 to 3.6 ns against 3 ns. The calibration logic's own leakage and
+power are not in the supply figures until its flow is run. The array is not yet drawn, so every figure
+comes from the schematic. These items stand in ``signoff/pending``.

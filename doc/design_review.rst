@@ -121,10 +121,11 @@ Second reading of the plan
    * - 1
      - The rail trim cannot bring the end thresholds to their ratio on fast hot or slow cold silicon.
      - serious
-     - None yet. The threshold sweeps confirm the case: the ratio of 1.3415 needs a comparator rail
-       of 1.64 V at ss and 0 C and about 0.97 V at ff and 100 C, outside 1.20 to 1.60 V. A coarse
-       span control is needed.
-     - Open, listed.
+     - The threshold sweeps confirmed the case: the ratio of 1.3415 needs a comparator rail of
+       1.64 V at ss and 0 C and about 0.97 V at ff and 100 C, outside 1.20 to 1.60 V. A 2-bit span
+       code of switched first-stage fingers now moves the needed rail code by 16 to 19 codes a step
+       (R16 below).
+     - thresholds bench span sweeps and the monitor bench; fixed.
    * - 2
      - INL from a fitted line hides a span that calibration failed to correct.
      - serious
@@ -199,7 +200,10 @@ are R16 (case 1) and the rows above (cases 2 and 3).
      - serious
      - A 2-bit span code of switched first-stage fingers, weighted by k - 8 and chosen at the first
        secant move.
-     - SPAN_STATUS
+     - thresholds bench rail code at each span code: a code within 3 to 28 at tt, ss, ff, sf, fs, tt at
+       0 and 100 C and ff at 1.71 V (doc/crossings.rst). Monitor bench: span codes 1, 3 and 2 at tt, ff
+       and fs with rail codes 11, 9 and 21, INL at most 0.46 LSB. Met for the span; the ripple the
+       fingers add is open, listed.
    * - R17
      - valid rises over a clamped rail trim.
      - serious
@@ -234,18 +238,23 @@ are R16 (case 1) and the rows above (cases 2 and 3).
      - serious
      - One whole-circuit bench, monitor, that calibrates once; short block benches; the fault aimed
        at the regulator bench.
-     - CI_STATUS
+     - clean-clone CI: 56 minutes of wall time with three monitor runs stopped at a 45-minute time-out,
+       about 290 CPU minutes for a whole run. Open, listed (``ci_time``).
    * - R22
      - The wake-up margin is thin, with 18 fixed settle cycles after a move.
      - moderate
      - Sink and settle counts follow the move's size and direction; the secant step is worked out in
        the search's last cycle.
-     - logic bench: at most 133 cycles from enable against 135; WAKE_STATUS
+     - logic bench: at most 133 cycles from enable against 135; monitor bench 941 ns at tt, 956 at ff, 924 at fs, every figure at least 60 ns inside 1.2 us
    * - R23
      - The full-scale step takes 3.65 cycles at fs.
      - moderate
-     - STEP_FIX
-     - STEP_STATUS
+     - The cause is the comparator rail's load regulation: at fs the rail sits 13 mV higher after
+       cycles at code 0 than at code 15, which lifts comparator 15's threshold past the code 15 centre
+       until the rail settles. The monitor bench holds code 0 for 24 cycles so that the step starts
+       from that worst case. The regulator is not yet changed.
+     - monitor bench step: 1.65 cycles at fs with span code 2, 2.65 at ff, 1.65 at tt. The load
+       regulation itself stays open, listed (``regulation``).
    * - R24
      - The regulator's stacked capacitors short ``vcmp`` to ground.
      - serious
