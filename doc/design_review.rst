@@ -239,7 +239,7 @@ are R16 (case 1) and the rows above (cases 2 and 3).
      - One whole-circuit bench, monitor, that calibrates once; short block benches; the fault aimed
        at the regulator bench.
      - clean-clone CI: 56 minutes of wall time with three monitor runs stopped at a 45-minute time-out,
-       about 290 CPU minutes for a whole run. Open, listed (``ci_time``).
+       about 340 CPU minutes for a whole run. Open, listed (``ci_time``).
    * - R22
      - The wake-up margin is thin, with 18 fixed settle cycles after a move.
      - moderate

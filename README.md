@@ -78,11 +78,11 @@ uses, runs the tests and then `signoff run` on each configuration in `signoff/`,
 
 The last clean-clone run of `.ci/run` on 8 cores took 56 minutes of wall time, with three of the six
 monitor runs stopped by their 45-minute time-out under the run's full load (the time-out is now 90
-minutes). Its completed simulations took 124 CPU minutes of analysis and the three stopped ones 135,
-so a whole run takes about 290 CPU minutes and about 70 minutes of wall time on 8 cores. That is above
-the 30 minutes of wall time CI aims at and the 150 CPU minutes that a 2-core machine would need to
-finish within 120 minutes. A monitor run takes 25 to 28 CPU minutes alone, three quarters of it in
-device evaluation, and every solver setting that would have shortened it changed the calibration.
+minutes). Its completed simulations took 124 CPU minutes of analysis and the three stopped ones 135.
+A monitor run of the present design takes 31 to 44 CPU minutes of analysis, so a whole run takes
+about 340 CPU minutes and about 75 minutes of wall time on 8 cores. That is above the 30 minutes of
+wall time CI aims at and the 150 CPU minutes that a 2-core machine would need to finish within 120
+minutes. Three quarters of a monitor run goes to device evaluation, and every solver setting that would have shortened it changed the calibration.
 
 ## Layout of the repository
 
