@@ -26,23 +26,24 @@ process and temperature. Nothing is drawn yet.
 
 The figures come from the schematic (junction areas and estimated wire loads, no layout). The monitor
 rows at tt and the 200 MS/s run come from `signoff sim signoff/hokdroop.toml monitor --corner tt`, those
-at ff and fs from the clean-clone CI run `signoff run signoff/hokdroop.toml`, and those at ss and sf
-from `signoff sim signoff/hokdroop.toml monitor --corner ss,sf`, all on the same netlists; the other
+at ff and fs from the clean-clone CI run `signoff run signoff/hokdroop.toml`, and those at sf from
+`signoff sim signoff/hokdroop.toml monitor --corner sf`, all on the same netlists (the ss monitor run
+left no record, so ss is judged only by CI); the other
 rows come from the CI run. A run's full table is `build/signoff/hokdroop/spec/table.md`, and every row
 not met stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| code centres more than one code off (function_typical, function) | 0 | 0 | SS_CODE | 0 | SF_CODE | 0 | ROW_FUNCTION |
-| enable to first valid code (wake) | 1200 ns | 941 | SS_WAKE | 956 | SF_WAKE | 924 | ROW_WAKE |
-| valid high while a trim still changes (valid_after_calibration) | 0 | 0 | SS_VALID | 0 | SF_VALID | 0 | ROW_VALID |
+| code centres more than one code off (function_typical, function) | 0 | 0 |  | 0 | 0 | 0 | met where run |
+| enable to first valid code (wake) | 1200 ns | 941 |  | 956 | 892 | 924 | met where run |
+| valid high while a trim still changes (valid_after_calibration) | 0 | 0 |  | 0 | 0 | 0 | met where run |
 | power-down current (sleep_current) | 2 uA | 0.016 | | | | | met at tt, the calibration logic's leakage not included |
-| mid-scale transition error (midscale_error) | ±0.5 LSB | 0.05 | SS_MID | 0.31 | SF_MID | 0.12 | ROW_MID on the schematic, the array not extracted |
-| INL against 1.400 + 0.035 k V (inl) | 1 LSB | 0.46 | SS_INL | 0.43 | SF_INL | 0.33 | ROW_INL |
-| code reversals on the ramp (monotonic) | 0 | 0 | SS_REV | 0 | SF_REV | 0 | ROW_REV |
-| comparator rail ripple (ripple) | 3.5 mV | 2.53 | SS_RIP | 4.06 | SF_RIP | 4.33 | open |
+| mid-scale transition error (midscale_error) | ±0.5 LSB | 0.05 |  | 0.31 | -0.08 | 0.12 | met where run on the schematic, the array not extracted |
+| INL against 1.400 + 0.035 k V (inl) | 1 LSB | 0.46 |  | 0.43 | 0.48 | 0.33 | met where run |
+| code reversals on the ramp (monotonic) | 0 | 0 |  | 0 | 0 | 0 | met where run |
+| comparator rail ripple (ripple) | 3.5 mV | 2.53 |  | 4.06 | 2.08 | 4.33 | open |
 | analog supply power at 125 MS/s (power) | 3 mW | 2.19 | | | | | met at tt, the calibration logic's power not included |
-| cycles from a full-scale step to the code (step) | 3 | 1.65 | SS_STEP | 2.65 | SF_STEP | 1.65 | ROW_STEP |
+| cycles from a full-scale step to the code (step) | 3 | 1.65 |  | 2.65 | 1.65 | 1.65 | met where run |
 | the same at 200 MS/s (step_200msps, stretch) | 3 | 2.70 | | | | | met at tt |
 | DNL over 30 mismatch samples (dnl) | 0.6 LSB | 0.39, worst sample | | | | | met |
 | regulator phase margin (regulator_stability) | 45 deg | 71.0 | 80.2 | 73.2 | 72.6 | 72.5 | met |
@@ -54,7 +55,7 @@ not met stands in `signoff/pending`.
 | calibration less conversion charge on `x` (divider_modes, own row) | ±0.05 LSB | 0.029 | 0.009 | 0.082 | | | open at ff |
 | largest terminal-pair voltage of a 1.8 V device on the rail (ratings, own row) | 1.95 V | 1.99 | 1.99 | 2.04 | | | open |
 
-The calibration chose span code 1 at tt, SS_SPANTEXT, 3 at ff (rail code 9), SF_SPANTEXT and 2 at fs
+The calibration chose span code 1 at tt, 3 at ff (rail code 9), 1 at sf (rail code 15) and 2 at fs
 (rail code 21). The ripple misses at ff and fs come from the extra load that the span fingers put on the
 comparator rail at the higher span codes, worst at code 0 and at the full-scale steps.
 
