@@ -129,6 +129,22 @@ Hold pulse too short for start-up at ss
    enable. Start-up to code 31 took 302 ns at ss (limit 300 ns) and 278 ns at sf with an 8 um hold
    switch. The switch is now 24 um: 262 ns at ss.
 
+Load regulation moved comparator 15 after the upward step at ss
+   At ss the comparator rail sat 8.1 mV higher after 24 cycles at code 0 than at code 15 (1478.5
+   against 1470.4 mV, trims 21 and 0), because the regulator's output resistance is 25 to 90 ohm
+   over the array's load range and its loop gain at the pass gate is 20 to 160. Comparator 15, 0.28
+   LSB high after calibration, read code 14 for 4.7 cycles after the upward full-scale step until the
+   rail had fallen back; at 200 MS/s, with code 0 held for a shorter time, the step took 1.75 cycles.
+   Three changes to the regulator were simulated in the regulator testbench at ss, tt and ff. A wider
+   input pair (32 um), a 96 um mirror at 0.42 um and 30% more output capacitance cut the output
+   resistance from 87 to 29 ohm at worst, but start-up at ss took 326 ns and a downward trim move
+   settled in 160 ns, because the sink count no longer matched the capacitance. The same amplifier
+   without the extra capacitance left 48.7 degrees of phase margin at tt and 296 ns of start-up at
+   ss. A 0.35 um mirror gave 58 degrees but a systematic offset of 28 mV at ff, which put code 31
+   outside its start-up band. None met both regulator rows with margin, so the amplifier is
+   unchanged and the row stands open. A pass gate driven through a buffer, or a start-up device that
+   is on only while the pass gate is saturated low, is the next step.
+
 Logic
 -----
 
