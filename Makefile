@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim venv monitor test clean
+.PHONY: all netlists layout cosim venv monitor test clean
 
 all: netlists cosim
 
@@ -25,7 +25,7 @@ test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 # the benches' post scripts run the first python3 on PATH
-monitor: all venv
+monitor: all layout venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/hokdroop.toml monitor --corner tt
 
 netlists: $(NETLISTS)
@@ -34,6 +34,16 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@test -s $@
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/gds/cmp_array.gds
+
+build/gds/cmp_array.gds: layout/cmp_array.tcl scripts/cmp_array_sizes.txt
+	@mkdir -p build/gds
+	@rm -f $@
+	$(MAGIC) layout/cmp_array.tcl < /dev/null > build/gds/cmp_array.log 2>&1 || { cat build/gds/cmp_array.log; exit 1; }
 	@test -s $@
 
 clean:

@@ -41,9 +41,6 @@ vx x_source 0 dc 0 pulse(0.672 0 0 100p 100p {period/2+0.45n} {period})
 rx x_source x 5
 xdivider x 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=25
 
-* wire estimate along the array
-cx_wire x 0 50f
-
 * the probes carry the array's own input and supply currents
 vx_probe x x_array 0
 * span code, 1 unless a sweep below changes it

@@ -2,27 +2,24 @@
 
 from pathlib import Path
 
-# first stage of comparators 1 to 15 (um): width_n, length_n, fingers_n, width_p, length_p, fingers_p,
-# then the NMOS span fingers: width_1, fingers_1, width_2, fingers_2, width_3, fingers_3, length_f
-# each sets its threshold at x to 0.560 + 0.014 k V at tt, 27 C, a 1.40 V comparator rail and span
-# code 1; the fingers move it by (8 - k) / 7 of -25, 20 and 35 mV at codes 0, 2 and 3
-SIZES = [
-    (19.33, 0.45, 8, 10.04, 0.6, 4, 7.18, 3, 14.59, 6, 32.08, 13, 0.45),
-    (17.29, 0.5, 7, 12.68, 0.7, 5, 5.2, 2, 9.86, 4, 19.76, 8, 0.5),
-    (16.5, 0.6, 6, 13.96, 0.7, 6, 3.84, 2, 6.66, 3, 11.95, 5, 0.6),
-    (15.88, 0.7, 6, 15.09, 0.7, 6, 2.65, 1, 4.41, 2, 7.21, 3, 0.7),
-    (15.41, 0.8, 6, 16.17, 0.7, 6, 1.87, 1, 2.76, 1, 4.3, 2, 0.8),
-    (15.7, 0.8, 6, 18.93, 0.7, 8, 1.28, 1, 1.77, 1, 2.44, 1, 0.8),
-    (15.08, 1, 6, 18.66, 0.7, 7, 1.29, 1, 1.69, 1, 2.18, 1, 3),
-    (14.14, 1, 6, 19.94, 0.7, 8),
-    (12.9, 1, 5, 23.88, 0.7, 10, 1.29, 1, 1.1, 1, 0.86, 1, 2),
-    (13.54, 1, 5, 26.04, 0.6, 10, 1.58, 1, 1.43, 1, 1.18, 1, 1),
-    (11.94, 1, 5, 29.1, 0.6, 12, 2.05, 1, 1.92, 1, 1.63, 1, 1),
-    (10.47, 1.2, 4, 28.9, 0.6, 12, 2.38, 1, 2.3, 1, 2.01, 1, 1.2),
-    (9.04, 1.2, 4, 31.8, 0.6, 13, 2.6, 1, 2.62, 1, 2.34, 1, 1.2),
-    (7.67, 1.2, 3, 34.92, 0.6, 14, 2.74, 1, 2.85, 1, 2.65, 1, 1.2),
-    (6.57, 1.2, 3, 38.1, 0.6, 15, 2.8, 1, 3.02, 1, 2.89, 1, 1.2),
-]
+SIZES_FILE = Path("scripts/cmp_array_sizes.txt")
+
+
+def read_sizes():
+    sizes = []
+    for line in SIZES_FILE.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if int(fields[0]) != len(sizes) + 1:
+            raise SystemExit(f"{SIZES_FILE}: comparator {fields[0]} is out of order")
+        sizes.append(tuple(float(field) for field in fields[1:] if field != "-"))
+    if len(sizes) != 15:
+        raise SystemExit(f"{SIZES_FILE}: {len(sizes)} comparators, not 15")
+    return sizes
+
+
+SIZES = read_sizes()
 PITCH = 200
 
 

@@ -20,7 +20,8 @@ within about a microsecond.
 Every analog block is transistors from schematics, the logic around them is kit cells, and the
 calibration runs as SystemVerilog inside ngspice. A 2-bit span code of switched first-stage fingers in
 the comparators, chosen by the calibration's first rail move, keeps the rail trim inside its range over
-process and temperature. Nothing is drawn yet.
+process and temperature. The comparator array is drawn in Magic (below) and is simulated as extracted;
+the other analog blocks are simulated from their schematics.
 
 ## Results
 
@@ -89,7 +90,8 @@ minutes. Three quarters of a monitor run goes to device evaluation, and every so
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf schematics; `scripts/` holds the generators of the array and regulator sheets |
+| `cells/` | xschem leaf schematics; `scripts/` holds the generators of the array and regulator sheets and the array's sizes |
+| `layout/` | Magic script of the comparator array, built into `build/gds/` by `make layout` |
 | `spice/` | the levels above the leaves: divider, regulator, phases, encoder, top level |
 | `rtl/` | calibration logic |
 | `benches/` | ngspice decks (monitor, thresholds, regulator, divider); the logic bench, reset test and development decks in `benches/logic/` |
