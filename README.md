@@ -86,6 +86,29 @@ about 340 CPU minutes and about 75 minutes of wall time on 8 cores. That is abov
 wall time CI aims at and the 150 CPU minutes that a 2-core machine would need to finish within 120
 minutes. Three quarters of a monitor run goes to device evaluation, and every solver setting that would have shortened it changed the calibration.
 
+## Comparator array layout
+
+`layout/cmp_array.tcl` draws the array in Magic from `scripts/cmp_array_sizes.txt`, the table that the
+schematic generator reads too, and `make layout` writes `build/gds/cmp_array.gds`. The 15 comparators
+and the two dummies, which copy comparators 1 and 15 with their inputs on ground, stand at a 43 um pitch
+in one row of 735 by 34.6 um. Each column holds, from the bottom, the span lines, the span switches, a
+ground strap, the first-stage NMOS and span fingers, the `x` bus on metal 1, the first-stage PMOS, the
+`vcmp` strap, the second stage and a second ground strap. Outputs leave on metal 2 at the top edge.
+First-stage devices keep the schematic's finger counts and have a dummy poly finger at each end.
+
+![low end of the array, dummy and comparators 1 to 3](doc/cmp_array_layout.png)
+
+| Figure (thresholds testbench, tt, no mismatch) | Schematic | Extracted |
+|---|---|---|
+| largest DNL (dnl_max_lsb) | 0.041 LSB | 0.035 LSB |
+| slowest decision at half an LSB (td_max) | 2.32 ns | 2.86 ns |
+| effective input capacitance (ceff_pf) | 4.73 pF | 5.41 pF |
+| array power (power_mw) | 0.626 mW | 0.648 mW |
+
+Magic extracts 2.06 pF of wiring capacitance in all, 0.32 pF of it on `x`. Each stage1 node gains
+9 to 15 fF, of which 2.6 to 5.5 fF couples back to `x`. That is the largest wiring load in a
+comparator and the likeliest cause of the slower decision, which has not been separated by a run.
+
 ## Layout of the repository
 
 | Folder | Contents |
