@@ -98,16 +98,21 @@ First-stage devices keep the schematic's finger counts and have a dummy poly fin
 
 ![low end of the array, dummy and comparators 1 to 3](doc/cmp_array_layout.png)
 
-| Figure (thresholds testbench, tt, no mismatch) | Schematic | Extracted |
+| Figure (thresholds testbench, tt) | Schematic | Extracted |
 |---|---|---|
-| largest DNL (dnl_max_lsb) | 0.041 LSB | 0.035 LSB |
+| largest DNL, no mismatch (dnl_max_lsb) | 0.041 LSB | 0.035 LSB |
+| largest DNL over the 30 mismatch samples (dnl) | 0.394 LSB | 0.418 LSB |
 | slowest decision at half an LSB (td_max) | 2.32 ns | 2.86 ns |
 | effective input capacitance (ceff_pf) | 4.73 pF | 5.41 pF |
 | array power (power_mw) | 0.626 mW | 0.648 mW |
 
-Magic extracts 2.06 pF of wiring capacitance in all, 0.32 pF of it on `x`. Each stage1 node gains
-9 to 15 fF, of which 2.6 to 5.5 fF couples back to `x`. That is the largest wiring load in a
-comparator and the likeliest cause of the slower decision, which has not been separated by a run.
+The extracted array has a device, with its own mismatch draw, for every finger, so its samples do not
+repeat the schematic's one by one. The regulator stays a schematic in these runs, and so
+`signoff run signoff/cmp_array.toml` reports the DNL as met on the schematic and the row itself as not
+met until the regulator is drawn. Magic extracts 2.06 pF of wiring capacitance in all, 0.32 pF of it
+on `x`. Each stage1 node gains 9 to 15 fF, of which 2.6 to 5.5 fF couples back to `x`. That is the
+largest wiring load in a comparator and the likeliest cause of the slower decision, which no run has
+yet separated.
 
 ## Layout of the repository
 
