@@ -75,7 +75,7 @@ xcapture15 ckcap c15 0 0 vdda vdda q15 sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save v(x) v(vrail) v(vref) v(vdda) v(sr) v(rf) v(pb)
-+ v(xdivider.xrail.grail) v(xdivider.xrail.drm) v(xdivider.xrail.gref) v(xdivider.xrail.dfm)
++ v(xdivider.xrail.grail) v(xdivider.xrail.gref) v(xdivider.xrail.feed)
 + v(xdivider.xrail.bt) v(xdivider.xrail.mid)
 tran 20p $&t_stop
 
@@ -92,85 +92,36 @@ print x_conversion_v mode_difference_lsb
 
 * largest voltage across any terminal pair of every device in the rail group, over every state
 let grail = v(xdivider.xrail.grail)
-let drm = v(xdivider.xrail.drm)
 let gref = v(xdivider.xrail.gref)
-let dfm = v(xdivider.xrail.dfm)
+let feed = v(xdivider.xrail.feed)
 let bt = v(xdivider.xrail.bt)
 let mid = v(xdivider.xrail.mid)
 let ground = 0*v(x)
+
+* 1.8 V devices, held to their rating
 let rating_worst_v = 0
-let rating_mdrp_v = 0
-foreach pair grail-sr grail-vrail sr-vrail
+let rating_minp_v = 0
+foreach pair gref-rf gref-vdda rf-vdda
   let across = vecmax(abs($pair))
-  if across > rating_mdrp_v
-    let rating_mdrp_v = across
+  if across > rating_minp_v
+    let rating_minp_v = across
   end
 end
-if rating_mdrp_v > rating_worst_v
-  let rating_worst_v = rating_mdrp_v
+if rating_minp_v > rating_worst_v
+  let rating_worst_v = rating_minp_v
 end
-let rating_mdrc_v = 0
-foreach pair grail-vdda grail-drm vdda-drm
+let rating_minn_v = 0
+foreach pair gref-rf gref-ground rf-ground
   let across = vecmax(abs($pair))
-  if across > rating_mdrc_v
-    let rating_mdrc_v = across
+  if across > rating_minn_v
+    let rating_minn_v = across
   end
 end
-if rating_mdrc_v > rating_worst_v
-  let rating_worst_v = rating_mdrc_v
-end
-let rating_mdrn_v = 0
-foreach pair drm-sr drm-ground sr-ground
-  let across = vecmax(abs($pair))
-  if across > rating_mdrn_v
-    let rating_mdrn_v = across
-  end
-end
-if rating_mdrn_v > rating_worst_v
-  let rating_worst_v = rating_mdrn_v
-end
-let rating_mrail_v = 0
-foreach pair bt-grail bt-vrail grail-vrail
-  let across = vecmax(abs($pair))
-  if across > rating_mrail_v
-    let rating_mrail_v = across
-  end
-end
-if rating_mrail_v > rating_worst_v
-  let rating_worst_v = rating_mrail_v
-end
-let rating_mdfp_v = 0
-foreach pair gref-rf gref-vrail rf-vrail
-  let across = vecmax(abs($pair))
-  if across > rating_mdfp_v
-    let rating_mdfp_v = across
-  end
-end
-if rating_mdfp_v > rating_worst_v
-  let rating_worst_v = rating_mdfp_v
-end
-let rating_mdfc_v = 0
-foreach pair gref-vdda gref-dfm vdda-dfm
-  let across = vecmax(abs($pair))
-  if across > rating_mdfc_v
-    let rating_mdfc_v = across
-  end
-end
-if rating_mdfc_v > rating_worst_v
-  let rating_worst_v = rating_mdfc_v
-end
-let rating_mdfn_v = 0
-foreach pair dfm-rf dfm-ground rf-ground
-  let across = vecmax(abs($pair))
-  if across > rating_mdfn_v
-    let rating_mdfn_v = across
-  end
-end
-if rating_mdfn_v > rating_worst_v
-  let rating_worst_v = rating_mdfn_v
+if rating_minn_v > rating_worst_v
+  let rating_worst_v = rating_minn_v
 end
 let rating_mref_v = 0
-foreach pair bt-gref bt-vref bt-vrail gref-vref gref-vrail vref-vrail
+foreach pair feed-gref feed-vref feed-vdda gref-vref gref-vdda vref-vdda
   let across = vecmax(abs($pair))
   if across > rating_mref_v
     let rating_mref_v = across
@@ -199,7 +150,50 @@ end
 if rating_mbot_v > rating_worst_v
   let rating_worst_v = rating_mbot_v
 end
-print rating_mdrp_v rating_mdrc_v rating_mdrn_v rating_mrail_v rating_mdfp_v rating_mdfc_v rating_mdfn_v rating_mref_v rating_mcas_v rating_mbot_v
-print rating_worst_v
+
+* thick-oxide devices, which carry the rail
+let rating_thick_v = 0
+let rating_mdrp_v = 0
+foreach pair grail-sr grail-vrail sr-vrail
+  let across = vecmax(abs($pair))
+  if across > rating_mdrp_v
+    let rating_mdrp_v = across
+  end
+end
+if rating_mdrp_v > rating_thick_v
+  let rating_thick_v = rating_mdrp_v
+end
+let rating_mdrn_v = 0
+foreach pair grail-sr grail-ground sr-ground
+  let across = vecmax(abs($pair))
+  if across > rating_mdrn_v
+    let rating_mdrn_v = across
+  end
+end
+if rating_mdrn_v > rating_thick_v
+  let rating_thick_v = rating_mdrn_v
+end
+let rating_mrail_v = 0
+foreach pair bt-grail bt-vrail grail-vrail
+  let across = vecmax(abs($pair))
+  if across > rating_mrail_v
+    let rating_mrail_v = across
+  end
+end
+if rating_mrail_v > rating_thick_v
+  let rating_thick_v = rating_mrail_v
+end
+let rating_mnat_v = 0
+foreach pair bt-vdda bt-feed bt-ground vdda-feed vdda-ground feed-ground
+  let across = vecmax(abs($pair))
+  if across > rating_mnat_v
+    let rating_mnat_v = across
+  end
+end
+if rating_mnat_v > rating_thick_v
+  let rating_thick_v = rating_mnat_v
+end
+print rating_minp_v rating_minn_v rating_mref_v rating_mcas_v rating_mbot_v rating_mdrp_v rating_mdrn_v rating_mrail_v rating_mnat_v
+print rating_worst_v rating_thick_v
 .endc
 .end

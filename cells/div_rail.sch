@@ -14,58 +14,52 @@ C {ipin.sym} -560 -330 0 0 {name=p6 lab=sr}
 C {ipin.sym} -560 -300 0 0 {name=p7 lab=rf}
 C {ipin.sym} -560 -270 0 0 {name=p8 lab=pb}
 
-T {rail switch driver, runs on vrail so the off level follows the rail} -400 -560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -480 0 0 {name=MDRP L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-T {100 ps edge into the rail switch gate} -260 -520 0 0 0.2 0.2 {}
-C {lab_pin.sym} -280 -450 0 1 {name=l1 lab=grail}
+T {rail switch driver, on vrail so that the off level follows the rail} -400 -560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 -480 0 0 {name=MDRP L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -280 -510 0 1 {name=l1 lab=vrail}
 C {lab_pin.sym} -320 -480 0 0 {name=l2 lab=sr}
-C {lab_pin.sym} -280 -510 0 1 {name=l3 lab=vrail}
+C {lab_pin.sym} -280 -450 0 1 {name=l3 lab=grail}
 C {lab_pin.sym} -280 -480 0 1 {name=l4 lab=vrail}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -380 0 0 {name=MDRC L=0.15 W=72 nf=8 ad=10.44 as=13.05 pd=73.56 ps=91.95 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {cascode keeps the pull-down within rating at a 1.96 V rail, isolated p-well tied to source} -260 -400 0 0 0.2 0.2 {}
+T {5 V device, since it holds vrail across it in both states; opens the rail switch within 0.25 ns of sr at ff, ahead of the plate grounds} -260 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 -380 0 0 {name=MDRN L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -280 -410 0 1 {name=l5 lab=grail}
-C {lab_pin.sym} -320 -380 0 0 {name=l6 lab=vdda}
-C {lab_pin.sym} -280 -350 0 1 {name=l7 lab=drm}
-C {lab_pin.sym} -280 -380 0 1 {name=l8 lab=drm}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -300 0 0 {name=MDRN L=0.15 W=72 nf=8 ad=10.44 as=13.05 pd=73.56 ps=91.95 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 -330 0 1 {name=l9 lab=drm}
-C {lab_pin.sym} -320 -300 0 0 {name=l10 lab=sr}
-C {lab_pin.sym} -280 -270 0 1 {name=l11 lab=vssa}
-C {lab_pin.sym} -280 -300 0 1 {name=l12 lab=vssa}
+C {lab_pin.sym} -320 -380 0 0 {name=l6 lab=sr}
+C {lab_pin.sym} -280 -350 0 1 {name=l7 lab=vssa}
+C {lab_pin.sym} -280 -380 0 1 {name=l8 lab=vssa}
+T {5 V device, 50 ohm at ss} -260 -400 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} -40 -480 0 0 {name=MRAIL L=0.15 W=150 nf=16 ad=21.75 as=24.47 pd=154.6 ps=174 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-T {rail switch, 45 ohm at ss and a 1.40 V rail, 0.3 ns into the 6 pF seen from the plate} 0 -520 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 -450 0 1 {name=l13 lab=bt}
-C {lab_pin.sym} -60 -480 0 0 {name=l14 lab=grail}
-C {lab_pin.sym} -20 -510 0 1 {name=l15 lab=vrail}
-C {lab_pin.sym} -20 -480 0 1 {name=l16 lab=vrail}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -40 -480 0 0 {name=MRAIL L=0.5 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -20 -510 0 1 {name=l9 lab=vrail}
+C {lab_pin.sym} -60 -480 0 0 {name=l10 lab=grail}
+C {lab_pin.sym} -20 -450 0 1 {name=l11 lab=bt}
+C {lab_pin.sym} -20 -480 0 1 {name=l12 lab=vrail}
+T {rail switch, 5 V device because the plate is grounded while the rail is up; 75 ohm at ss and a 1.40 V rail, 0.5 ns into the 6 pF seen from the plate} 0 -520 0 0 0.2 0.2 {}
 
-T {reference switch driver, also on vrail} -400 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -140 0 0 {name=MDFP L=0.15 W=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-T {turns the reference switch off before the share phase} -260 -180 0 0 0.2 0.2 {}
-C {lab_pin.sym} -280 -110 0 1 {name=l17 lab=gref}
-C {lab_pin.sym} -320 -140 0 0 {name=l18 lab=rf}
-C {lab_pin.sym} -280 -170 0 1 {name=l19 lab=vrail}
-C {lab_pin.sym} -280 -140 0 1 {name=l20 lab=vrail}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -40 0 0 {name=MDFC L=0.15 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {cascode, isolated p-well tied to source} -260 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} -280 -70 0 1 {name=l21 lab=gref}
-C {lab_pin.sym} -320 -40 0 0 {name=l22 lab=vdda}
-C {lab_pin.sym} -280 -10 0 1 {name=l23 lab=dfm}
-C {lab_pin.sym} -280 -40 0 1 {name=l24 lab=dfm}
-C {sky130_fd_pr/nfet_01v8.sym} -300 40 0 0 {name=MDFN L=0.15 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 10 0 1 {name=l25 lab=dfm}
-C {lab_pin.sym} -320 40 0 0 {name=l26 lab=rf}
-C {lab_pin.sym} -280 70 0 1 {name=l27 lab=vssa}
-C {lab_pin.sym} -280 40 0 1 {name=l28 lab=vssa}
+T {reference feed, lvt PMOS on vdda levels behind a native thick-oxide cascode} -400 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -140 0 0 {name=MINP L=0.15 W=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -170 0 1 {name=l13 lab=vdda}
+C {lab_pin.sym} -320 -140 0 0 {name=l14 lab=rf}
+C {lab_pin.sym} -280 -110 0 1 {name=l15 lab=gref}
+C {lab_pin.sym} -280 -140 0 1 {name=l16 lab=vdda}
+T {turns the reference switch off as the reset pulse starts} -260 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -40 0 0 {name=MINN L=0.15 W=24 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -70 0 1 {name=l17 lab=gref}
+C {lab_pin.sym} -320 -40 0 0 {name=l18 lab=rf}
+C {lab_pin.sym} -280 -10 0 1 {name=l19 lab=vssa}
+C {lab_pin.sym} -280 -40 0 1 {name=l20 lab=vssa}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -40 -140 0 0 {name=MREF L=0.35 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {reference switch, lvt for overdrive at 1.2 V, 27 ohm at tt} 0 -180 0 0 0.2 0.2 {}
-T {n-well on vrail, which stays above the plate in both modes} 0 -160 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 -110 0 1 {name=l29 lab=bt}
-C {lab_pin.sym} -60 -140 0 0 {name=l30 lab=gref}
-C {lab_pin.sym} -20 -170 0 1 {name=l31 lab=vref}
-C {lab_pin.sym} -20 -140 0 1 {name=l32 lab=vrail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -40 -140 0 0 {name=MREF L=0.35 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 -170 0 1 {name=l21 lab=vref}
+C {lab_pin.sym} -60 -140 0 0 {name=l22 lab=gref}
+C {lab_pin.sym} -20 -110 0 1 {name=l23 lab=feed}
+C {lab_pin.sym} -20 -140 0 1 {name=l24 lab=vdda}
+T {reference switch, lvt for overdrive at 1.2 V, 27 ohm at ss; every terminal stays between ground and vdda} 0 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} -40 -20 0 0 {name=MNAT L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} -20 -50 0 1 {name=l25 lab=bt}
+C {lab_pin.sym} -60 -20 0 0 {name=l26 lab=vdda}
+C {lab_pin.sym} -20 10 0 1 {name=l27 lab=feed}
+C {lab_pin.sym} -20 -20 0 1 {name=l28 lab=vssa}
+T {native cascode, gate on vdda, 17 ohm at ss in calibration; while the plate is at the rail it holds the feed below vdda, so the reference switch never sees the rail} 0 -60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 -300 0 0 {name=C10 W=22.21 L=22.21 MF=10 model=cap_mim_m3_1 spiceprefix=X}
 T {10 units of 1.0 pF} 280 -310 0 0 0.2 0.2 {}

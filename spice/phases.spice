@@ -29,7 +29,10 @@ xpulse ck long_b vssa vssa vdda vdda reset sky130_fd_sc_hd__and2_2
 * well before the x reset lets go; on the way out the grounds follow the x reset by 0.15 ns
 xdelay1 reset vssa vssa vdda vdda delay1 sky130_fd_sc_hd__buf_1
 xdelay2 delay1 vssa vssa vdda vdda short sky130_fd_sc_hd__buf_1
-xpr short vssa vssa vdda vdda pr sky130_fd_sc_hd__buf_16
+* the x reset closes a clkdlybuf later, once the thick-oxide rail switch has opened, and opens as early as before
+xprlate delay1 vssa vssa vdda vdda prlate sky130_fd_sc_hd__clkdlybuf4s25_1
+xprgate delay1 prlate vssa vssa vdda vdda prgate sky130_fd_sc_hd__and2_1
+xpr prgate vssa vssa vdda vdda pr sky130_fd_sc_hd__buf_16
 xdelay3 short vssa vssa vdda vdda delay3 sky130_fd_sc_hd__buf_1
 xdelay4 delay3 vssa vssa vdda vdda delayed sky130_fd_sc_hd__buf_1
 xdelay5 delayed vssa vssa vdda vdda delay5 sky130_fd_sc_hd__buf_1
@@ -46,7 +49,10 @@ xgq ground_b mq vssa vssa vdda vdda gq sky130_fd_sc_hd__nand2_2
 xidle reset ground vssa vssa vdda vdda idle_n sky130_fd_sc_hd__nor2_2
 xevaluate idle_n vssa vssa vdda vdda evaluate sky130_fd_sc_hd__buf_4
 xmcal mcal vssa vssa vdda vdda mcal_b sky130_fd_sc_hd__inv_1
-xsr evaluate mcal_b vssa vssa vdda vdda sr sky130_fd_sc_hd__and2_4
+* the rail switch driver has thick-oxide gates, so sr gets an inv_16 to open the rail switch
+* well before the plate grounds close
+xsr evaluate mcal_b vssa vssa vdda vdda sr_b sky130_fd_sc_hd__nand2_4
+xsrinv sr_b vssa vssa vdda vdda sr sky130_fd_sc_hd__inv_16
 xrf evaluate mcal vssa vssa vdda vdda rf sky130_fd_sc_hd__and2_4
 xra evaluate ma vssa vssa vdda vdda ra_b sky130_fd_sc_hd__nand2_4
 xrb evaluate mb vssa vssa vdda vdda rb_b sky130_fd_sc_hd__nand2_4
