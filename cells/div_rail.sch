@@ -15,25 +15,30 @@ C {ipin.sym} -560 -300 0 0 {name=p7 lab=rf}
 C {ipin.sym} -560 -270 0 0 {name=p8 lab=pb}
 
 T {rail switch driver, on vrail so that the off level follows the rail} -400 -560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 -480 0 0 {name=MDRP L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 -480 0 0 {name=MDRP L=0.5 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -280 -510 0 1 {name=l1 lab=vrail}
 C {lab_pin.sym} -320 -480 0 0 {name=l2 lab=sr}
 C {lab_pin.sym} -280 -450 0 1 {name=l3 lab=grail}
 C {lab_pin.sym} -280 -480 0 1 {name=l4 lab=vrail}
-T {5 V device, since it holds vrail across it in both states; opens the rail switch within 0.25 ns of sr at ff, ahead of the plate grounds} -260 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 -380 0 0 {name=MDRN L=0.5 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {5 V device, since it holds vrail across it in both states; opens the rail switch ahead of the x reset and the plate grounds} -260 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 -380 0 0 {name=MDRN L=0.5 W=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -280 -410 0 1 {name=l5 lab=grail}
 C {lab_pin.sym} -320 -380 0 0 {name=l6 lab=sr}
 C {lab_pin.sym} -280 -350 0 1 {name=l7 lab=vssa}
 C {lab_pin.sym} -280 -380 0 1 {name=l8 lab=vssa}
-T {5 V device, 50 ohm at ss} -260 -400 0 0 0.2 0.2 {}
+T {5 V device, 26 ohm at ss} -260 -400 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -40 -480 0 0 {name=MRAIL L=0.5 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 -510 0 1 {name=l9 lab=vrail}
 C {lab_pin.sym} -60 -480 0 0 {name=l10 lab=grail}
 C {lab_pin.sym} -20 -450 0 1 {name=l11 lab=bt}
 C {lab_pin.sym} -20 -480 0 1 {name=l12 lab=vrail}
-T {rail switch, 5 V device because the plate is grounded while the rail is up; 75 ohm at ss and a 1.40 V rail, 0.5 ns into the 6 pF seen from the plate} 0 -520 0 0 0.2 0.2 {}
+T {rail switch in two halves of 400 um, 5 V devices because the plate is grounded while the rail is up; 6 mA at ss, 0 C and a 1.40 V rail so that the plate slews in time, 38 ohm once settled} 0 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 -480 0 0 {name=MRAILB L=0.5 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 140 -510 0 1 {name=l61 lab=vrail}
+C {lab_pin.sym} 100 -480 0 0 {name=l62 lab=grail}
+C {lab_pin.sym} 140 -450 0 1 {name=l63 lab=bt}
+C {lab_pin.sym} 140 -480 0 1 {name=l64 lab=vrail}
 
 T {reference feed, lvt PMOS on vdda levels behind a native thick-oxide cascode} -400 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -140 0 0 {name=MINP L=0.15 W=48 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -49,10 +49,11 @@ xgq ground_b mq vssa vssa vdda vdda gq sky130_fd_sc_hd__nand2_2
 xidle reset ground vssa vssa vdda vdda idle_n sky130_fd_sc_hd__nor2_2
 xevaluate idle_n vssa vssa vdda vdda evaluate sky130_fd_sc_hd__buf_4
 xmcal mcal vssa vssa vdda vdda mcal_b sky130_fd_sc_hd__inv_1
-* the rail switch driver has thick-oxide gates, so sr gets an inv_16 to open the rail switch
-* well before the plate grounds close
+* sr drives the thick-oxide gates of the rail switch driver, so two inv_16 in parallel
+* open the rail switch before the x reset and the plate grounds close
 xsr evaluate mcal_b vssa vssa vdda vdda sr_b sky130_fd_sc_hd__nand2_4
 xsrinv sr_b vssa vssa vdda vdda sr sky130_fd_sc_hd__inv_16
+xsrinv2 sr_b vssa vssa vdda vdda sr sky130_fd_sc_hd__inv_16
 xrf evaluate mcal vssa vssa vdda vdda rf sky130_fd_sc_hd__and2_4
 xra evaluate ma vssa vssa vdda vdda ra_b sky130_fd_sc_hd__nand2_4
 xrb evaluate mb vssa vssa vdda vdda rb_b sky130_fd_sc_hd__nand2_4
