@@ -91,6 +91,12 @@ set num_threads=1
 option noinit
 * a 1 Tohm shunt on every node steadies the nodes that off span switches leave floating
 option rshunt=1e12
+* In HSPICE compatibility ngspice solves every DC sweep point from scratch, about 130 iterations
+* a point here. The flag is dropped once the netlist is read, and an empty command file is sourced
+* because ngspice takes its compatibility flags afresh only when it reads a file. Each point then
+* starts from the one before, which leaves the thresholds unchanged at a third of the time.
+unset ngbehavior
+source benches/compatibility.cmd
 save v(vcmp) i(vx_probe) i(varray) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
 + v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 + v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
@@ -105,8 +111,7 @@ let td_max = 0
 let low_peak_v = 0
 let capture_errors = 0
 
-* The regulator needs many iterations at every DC point, so each threshold is found on a
-* coarse sweep first and then resolved on a short fine sweep around it.
+* each threshold on a coarse sweep, then on a short fine sweep around it
 dc vx 0.5 0.9 4m
 let half = v(vcmp)/2
 foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
