@@ -60,6 +60,10 @@ set num_threads=1
 option noinit
 * a 1 Tohm shunt on every node steadies the nodes that off span switches leave floating
 option rshunt=1e12
+* Under HSPICE compatibility every DC point starts from scratch; dropping the flag after the netlist
+* is read, and sourcing an empty file so that ngspice takes it, lets each point start from the last.
+unset ngbehavior
+source benches/compatibility.cmd
 save v(vcmp) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13)
 + v(c14) v(c15)
 
