@@ -84,6 +84,9 @@ set num_threads=1
 * xspice devices would otherwise force trtol to 1 and multiply the time steps; a looser xtrtol of
 * 14 with a 1 ns step cap halved the time points but moved the trims and gave false ramp codes
 set xtrtol=7
+* The calibration at tt is decided within the solver's error. A 1 ns step cap, device bypass, gear
+* integration and 2.1 fF capacitors in place of the load buffers each moved the trims from 31/11 to
+* 33/9, and none cut the time by more than a fifth, since the steps average 85 ps without the cap.
 save v(clk) v(enable) v(vrail_source) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(trim_offset0) v(trim_offset1) v(trim_offset2) v(trim_offset3) v(trim_offset4) v(trim_offset5)
 + v(trim_rail0) v(trim_rail1) v(trim_rail2) v(trim_rail3) v(trim_rail4) v(trim_span0) v(trim_span1)
