@@ -44,6 +44,26 @@ Bottom-plate driver too weak
    A nand2_4 drove the 0.4 pF of bottom-plate switch gates. In a 0.4 ns window it reached only 1.08 V.
    The plate grounds now have an and2 followed by a buf_16.
 
+1.8 V devices across the rail
+   The plate is grounded in every reset while the rail is up, so the rail switch, its driver and the
+   reference switch (well and off level on vrail, with a floating cascode node in its driver) saw up
+   to 2.04 V at ff. The rail switch is now two 400 um g5v0d10v5 PMOS with a g5v0d10v5 driver, and the
+   reference switch has its well and off level on vdda and reaches the plate through a native 3.3 V
+   cascode. A g5v0d10v5 device could not serve as that cascode, because it passes 1.2 V from the
+   existing supplies only at 740 ohm per 100 um at ss, against 34 ohm for the native device.
+
+Switched native cascode coupled the plate into its driver
+   With the native device's gate on the reference switch's control, the plate's reset edge coupled
+   through its overlap capacitance and put 2.06 V across the new driver inverter at ff. The native
+   gate is now tied to vdda.
+
+Thick-oxide rail switch opened after the plate grounds closed
+   Driven from an and2_4, the rail switch opened at 1.12 ns at ff, after the plate grounds at 0.98 ns,
+   and the modes differed by 0.115 LSB. The switch is now driven from a nand2_4 and two inv_16, its
+   driver pull-up is larger and the x reset closes after a clkdlybuf4s25, which brought the modes to
+   0.030 LSB. The thick-oxide switch is slower at ss and 0 C (0.78 mA per 100 um in saturation
+   against 6.75 mA for pfet_01v8), so the plate's settling margin at ss fell to 0.61 ns.
+
 Comparators
 -----------
 
@@ -84,6 +104,18 @@ Binary fingers crowded the upper span codes
    behind parallel, single and series switches, a thermometer code, with uneven threshold steps of
    -25, +20 and +35 mV at the end comparators, because equal steps gave rail steps of 15, 19 and 31
    codes.
+
+Drain lines beside the x bus
+   In the first drawn array the first-stage drain lines ran 0.37 um from the gate lines under the
+   x bus, and extraction gave 88 fF between x and the fifteen stage1 nodes. They now run along the far
+   edge of the diffusion, which leaves 63 fF.
+
+Second stage beyond the span switches
+   In the first floorplan stage1 climbed 25 um on metal 2, past the switches and span lines, to
+   reach the second stage, which put 11.7 fF on comparator 8's stage1 and a slowest decision of
+   2.96 ns at tt against 2.32 ns on the schematic. The second stage now sits above the first-stage
+   PMOS and shares its n-well and vcmp strap, so stage1 carries 9.2 fF and the slowest decision is
+   2.86 ns.
 
 Regulator
 ---------
@@ -197,6 +229,20 @@ Icarus rejects array parameters
 
 Benches
 -------
+
+Mismatch samples solved every DC point from scratch
+   In HSPICE compatibility, which the sign-off sets, ngspice solves every DC sweep point from a fresh
+   operating point, about 130 Newton iterations a point. The thresholds and array testbenches drop
+   the flag once the netlist is read and source an empty command file, so that each point starts
+   from the one before. Thresholds and DNL are unchanged to six digits, and the 30 samples take 17
+   CPU minutes instead of about 37.
+
+Calibration at tt on a decision edge
+   A 1 ns step cap, device bypass, gear integration or linear capacitors in place of the output load
+   buffers each moved the trims at tt from 31/11 to 33/9, where INL is 0.65 LSB instead of 0.46 and
+   centres 1 and 2 read one code low. The calibration's result at tt depends on solver detail, so the
+   monitor testbench keeps its settings, and the margin of the decision stands open.
+
 
 Hold switch open in the regulator's small-signal analyses
    When the regulator testbench took the product's hold timing, its hold drive became a pulse that

@@ -82,8 +82,8 @@ Plan review
      - moderate
      - Cascoded pull-downs and plate ground, wells on vrail. The rail switch is driven to ground and
        sees 1.96 V from gate to source at the top of the range; a diode-limited gate starved the switch.
-     - Open: the rail switch, its driver's pull-up and the reference switch's gate to well at a 1.96 V
-       rail stand at 1.96 V against 1.95 V.
+     - Fixed under R20: the rail group is on thick-oxide devices and the reference switch on vdda
+       levels behind a native cascode.
    * - R12
      - Valid rises over meaningless trims when the reference is missing.
      - moderate
@@ -229,10 +229,12 @@ are R16 (case 1) and the rows above (cases 2 and 3).
    * - R20
      - 1.8 V devices on the rail see more than 1.95 V at a 1.96 V rail.
      - serious
-     - Not yet fixed. The rail switch, its driver and the reference switch need 5 V devices or
-       cascodes.
-     - ratings row on the divider bench: 1.99 V at tt, 1.99 V at ss, 2.04 V at ff (the reference
-       driver's cascode node). Open, listed.
+     - The rail switch (two 400 um g5v0d10v5 PMOS) and its driver are thick-oxide devices. The
+       reference switch has its well and off level on vdda and reaches the plate through a native
+       3.3 V cascode whose gate is tied to vdda.
+     - ratings row on the divider bench (1.8 V devices of the rail group): 1.85 V at tt, 1.76 V at ss,
+       1.95 V at ff (``signoff sim ... divider``, schematic). Met, with 4 mV of margin at ff. The plate's
+       settling margin at ss fell from 1.55 to 0.61 ns, listed (``divider_settling``).
    * - R21
      - CI does not fit a 2-core machine.
      - serious
@@ -252,9 +254,11 @@ are R16 (case 1) and the rows above (cases 2 and 3).
      - The cause is the comparator rail's load regulation: at fs the rail sits 13 mV higher after
        cycles at code 0 than at code 15, which lifts comparator 15's threshold past the code 15 centre
        until the rail settles. The monitor bench holds code 0 for 24 cycles so that the step starts
-       from that worst case. The regulator is not yet changed.
-     - monitor bench step: 1.65 cycles at fs with span code 2, 2.65 at ff, 1.65 at tt. The load
-       regulation itself stays open, listed (``regulation``).
+       from that worst case. Three amplifier changes that lower the output resistance each missed a
+       regulator row (design notes), so the regulator is unchanged.
+     - monitor bench step: 1.65 cycles at fs with span code 2, 2.65 at ff, 1.65 at tt, and 4.7 at ss
+       on the upward step, where the rail sits 8.1 mV higher at code 0 (``signoff sim ... monitor
+       --corner ss``, schematic). Open at ss, listed (``step``, ``regulation``).
    * - R24
      - The regulator's stacked capacitors short ``vcmp`` to ground.
      - serious
@@ -266,5 +270,6 @@ are R16 (case 1) and the rows above (cases 2 and 3).
      - moderate
      - vdda through 0.2 ohm with decoupling of its own in the whole-circuit, regulator and divider
        benches; a divider bench.
-     - divider_modes row: 0.027 LSB at tt, 0.008 at ss, 0.082 at ff against the 0.05 LSB that the
-       mid-scale budget gives the residual. Open at ff, listed.
+     - divider_modes row: 0.013 LSB at tt, -0.037 at ss, 0.033 at ff against the 0.05 LSB that the
+       mid-scale budget gives the residual, after the rail group moved to thick-oxide devices
+       (``signoff sim ... divider``, schematic). Met.
