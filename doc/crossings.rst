@@ -109,25 +109,29 @@ is listed in ``signoff/pending`` as ``crossings`` until the loop's gain at code 
 Divider
 -------
 
+The rail group on thick-oxide devices, from
+``signoff sim crossings/crossings.toml divider --corner ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high --samples 0``
+(schematic).
+
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Calibration less conversion at 1.68 V (LSB)
-     - Largest terminal-pair voltage on the rail (V)
+     - Largest terminal-pair voltage of a 1.8 V device on the rail (V)
    * - ss_cold_low
-     - 0.008
-     - 1.987 (rail switch)
+     - -0.037
+     - 1.756
    * - ff_hot_low
-     - 0.062
-     - 1.989 (reference switch)
+     - 0.031
+     - 1.763
    * - ss_passives_low
-     - 0.003
-     - 1.987 (rail switch)
+     - -0.009
+     - 1.762
    * - ff_passives_high
-     - 0.170
-     - 2.045 (reference driver's cascode node)
+     - 0.075
+     - 1.940
 
-The mode difference exceeds the 0.05 LSB that the mid-scale budget gives it at both fast points,
-and at every point a 1.8 V device on the rail sees more than 1.95 V. Both stand in
-``signoff/pending`` (``divider_modes`` and ``ratings``).
+Every 1.8 V device stays below 1.95 V. The thick-oxide devices see up to 2.08 V, within their rating.
+The mode difference exceeds the 0.05 LSB that the mid-scale budget gives it at ff with high passives,
+which stands in ``signoff/pending`` as ``crossings``.
