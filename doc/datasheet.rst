@@ -11,12 +11,13 @@ Design
 Divider
    25 units of cap_mim_m3_1 (1.0 pF) hold every capacitance on the comparator input ``x``: 10 units for
    the rail or the reference, three groups of 2 units for the reference, a half-step capacitor, a 6-bit
-   trim bank, one fixed unit and the comparators' own input charge (3.7 pF at tt). Every top plate stays
-   on ``x``. Each cycle begins with a reset pulse of about 1.5 ns in which the inputs open, ``x`` is held
-   at ground and the bottom plates are grounded. ``x`` is released first, then the plates, and for the
-   rest of the cycle the rail (through a pfet_01v8 on a 5 ohm source) or the reference drives the bottom
-   plates, so that ``x`` settles to 0.4 of the rail. The reset is the only switch on ``x``, which makes
-   the charge the same in calibration and in conversion.
+   trim bank, one fixed unit and the comparators' own input charge (5.4 pF at tt on the extracted
+   array). Every top plate stays on ``x``. Each cycle begins with a reset pulse of about 1.5 ns in
+   which the inputs open, ``x`` is held at ground and the bottom plates are grounded. ``x`` is released
+   first, then the plates, and for the rest of the cycle the rail (through two thick-oxide g5v0d10v5
+   PMOS switches) or the reference (through an lvt switch on vdda levels behind a native 3.3 V cascode)
+   drives the bottom plates, so that ``x`` settles to 0.4 of the rail. The reset is the only switch on
+   ``x``, which makes the charge the same in calibration and in conversion.
 
 Comparators
    Fifteen two-stage threshold inverters on the comparator rail ``vcmp``. The first stage is one lvt
