@@ -25,40 +25,42 @@ the other analog blocks are simulated from their schematics.
 
 ## Results
 
-The figures come from the schematic (junction areas and estimated wire loads, no layout). The monitor
-rows at tt and the 200 MS/s run come from `signoff sim signoff/hokdroop.toml monitor --corner tt`, those
-at ff and fs from the clean-clone CI run `signoff run signoff/hokdroop.toml`, and those at sf from
-`signoff sim signoff/hokdroop.toml monitor --corner sf`, all on the same netlists (the ss monitor run
-left no record, so ss is judged only by CI); the other
-rows come from the CI run. A run's full table is `build/signoff/hokdroop/spec/table.md`, and every row
-not met stands in `signoff/pending`.
+Every figure below comes from the clean-clone CI run (`signoff run signoff/hokdroop.toml` and
+`signoff run signoff/cmp_array.toml` in `.ci/run`). The comparator array is simulated as extracted
+from its layout in every row; the divider, regulator, phases and encoder are simulated from their
+schematics with junction areas and estimated wire loads, which is why signoff labels each row "met on
+the schematic". A run's full table is `build/signoff/hokdroop/spec/table.md`, and every row not met
+stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
-| code centres more than one code off (function_typical, function) | 0 | 0 |  | 0 | 0 | 0 | met where run |
-| enable to first valid code (wake) | 1200 ns | 941 |  | 956 | 892 | 924 | met where run |
-| valid high while a trim still changes (valid_after_calibration) | 0 | 0 |  | 0 | 0 | 0 | met where run |
-| power-down current (sleep_current) | 2 uA | 0.016 | | | | | met at tt, the calibration logic's leakage not included |
-| mid-scale transition error (midscale_error) | ±0.5 LSB | 0.05 |  | 0.31 | -0.08 | 0.12 | met where run on the schematic, the array not extracted |
-| INL against 1.400 + 0.035 k V (inl) | 1 LSB | 0.46 |  | 0.43 | 0.48 | 0.33 | met where run |
-| code reversals on the ramp (monotonic) | 0 | 0 |  | 0 | 0 | 0 | met where run |
-| comparator rail ripple (ripple) | 3.5 mV | 2.53 |  | 4.06 | 2.08 | 4.33 | open |
-| analog supply power at 125 MS/s (power) | 3 mW | 2.19 | | | | | met at tt, the calibration logic's power not included |
-| cycles from a full-scale step to the code (step) | 3 | 1.65 |  | 2.65 | 1.65 | 1.65 | met where run |
-| the same at 200 MS/s (step_200msps, stretch) | 3 | 2.70 | | | | | met at tt |
-| DNL over 30 mismatch samples (dnl) | 0.6 LSB | 0.39, worst sample | | | | | met |
-| regulator phase margin (regulator_stability) | 45 deg | 71.0 | 80.2 | 73.2 | 72.6 | 72.5 | met |
-| regulator start-up (regulator_startup) | 300 ns | 209 | 262 | 184 | 214 | 200 | met |
+| code centres more than one code off (function_typical, function) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| enable to first valid code (wake) | 1200 ns | 836 | 933 | 988 | 900 | 924 | met |
+| valid high while a trim still changes (valid_after_calibration) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| power-down current (sleep_current) | 2 uA | 0.018 | | | | | met at tt, the calibration logic's leakage not included |
+| mid-scale transition error (midscale_error) | ±0.5 LSB | 0.12 | -0.27 | 0.12 | -0.27 | -0.01 | met, array extracted |
+| INL against 1.400 + 0.035 k V (inl) | 1 LSB | 0.65 | 0.46 | 0.55 | 0.74 | 0.36 | met |
+| code reversals on the ramp (monotonic) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| comparator rail ripple (ripple) | 3.5 mV | 2.69 | 2.30 | 4.08 | 2.32 | 4.64 | open at ff and fs |
+| analog supply power at 125 MS/s (power) | 3 mW | 2.42 | | | | | met at tt, the calibration logic's power not included |
+| cycles from a full-scale step to the code (step) | 3 | 1.65 | 1.7 | 2.65 | 1.65 | 1.65 | met |
+| the same at 200 MS/s (step_200msps, stretch) | 3 | 1.7 | | | | | met at tt |
+| DNL over 30 mismatch samples (dnl) | 0.6 LSB | 0.42, worst sample | | | | | met, array extracted |
+| regulator phase margin (regulator_stability) | 45 deg | 71.0 | 80.2 | 73.0 | 72.5 | 72.6 | met |
+| regulator start-up (regulator_startup) | 300 ns | 210 | 262 | 184 | 214 | 201 | met |
 | model against transistors (model_agreement) | 0.25 LSB | | | | | | not built |
 | model ENOB, 10 MHz sine (model_enob, stretch) | 3.6 bits | | | | | | not built |
 | logic bench failures (logic_bench), unknowns after reset (logic_reset) | 0 | 0, 0 | | | | | met |
 | setup and hold slack, routing (logic_setup_slack, logic_hold_slack, logic_route) | | | | | | | not built |
-| calibration less conversion charge on `x` (divider_modes, own row) | ±0.05 LSB | 0.029 | 0.009 | 0.082 | | | open at ff |
-| largest terminal-pair voltage of a 1.8 V device on the rail (ratings, own row) | 1.95 V | 1.99 | 1.99 | 2.04 | | | open |
+| calibration less conversion charge on `x` (divider_modes, own row) | ±0.05 LSB | 0.013 | -0.037 | 0.034 | | | met |
+| largest terminal-pair voltage of a 1.8 V device on the rail (ratings, own row) | 1.95 V | 1.85 | 1.76 | 1.95 | | | met |
+| array DNL over 30 samples on its own testbench (cmp_array configuration) | 0.6 LSB | 0.35, worst sample | | | | | met, array extracted |
 
-The calibration chose span code 1 at tt, 3 at ff (rail code 9), 1 at sf (rail code 15) and 2 at fs
-(rail code 21). The ripple misses at ff and fs come from the extra load that the span fingers put on the
-comparator rail at the higher span codes, worst at code 0 and at the full-scale steps.
+The calibration chose span code 1 at tt (trims 30 and 10), 0 at ss (rail code 20), 3 at ff (rail code
+7), 1 at sf (rail code 14) and 2 at fs (rail code 21). The ripple misses at ff and fs fall in the cycles
+after the largest moves of `x`, where the change in the array's load discharges the comparator rail
+before the regulator answers. At 200 MS/s the calibration at tt lands on an offset code of 21 and reads
+4 centres more than a code off with an INL of 1.58 LSB; that run serves only the step row.
 
 ## Running it
 
@@ -78,13 +80,13 @@ at the specification's crossings (doc/crossings.rst). CI runs `bash .ci/run`, wh
 uses, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending` and its own wall and CPU minutes.
 
-The last clean-clone run of `.ci/run` on 8 cores took 56 minutes of wall time, with three of the six
-monitor runs stopped by their 45-minute time-out under the run's full load (the time-out is now 90
-minutes). Its completed simulations took 124 CPU minutes of analysis and the three stopped ones 135.
-A monitor run of the present design takes 31 to 44 CPU minutes of analysis, so a whole run takes
-about 340 CPU minutes and about 75 minutes of wall time on 8 cores. That is above the 30 minutes of
-wall time CI aims at and the 150 CPU minutes that a 2-core machine would need to finish within 120
-minutes. Three quarters of a monitor run goes to device evaluation, and every solver setting that would have shortened it changed the calibration.
+The last clean-clone run of `.ci/run` on 8 cores took 85 minutes of wall time and 592 CPU minutes.
+Six monitor runs (five corners and 200 MS/s at tt) took 57 to 69 CPU minutes of analysis each under
+the run's full load, the 30 mismatch samples of each configuration 17 CPU minutes or less. That is far
+above the 30 minutes of wall time CI aims at and the 150 CPU minutes that a 2-core machine would need
+to finish within 120 minutes, and it stands in `signoff/pending` as `ci_time`. Three quarters of a
+monitor run goes to device evaluation, and every solver setting that would have shortened it changed
+the calibration.
 
 ## Comparator array layout
 
