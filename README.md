@@ -82,7 +82,7 @@ uses, runs the tests and then `signoff run` on each configuration in `signoff/`,
 
 The last clean-clone run of `.ci/run` on 8 cores took 85 minutes of wall time and 592 CPU minutes.
 Six monitor runs (five corners and 200 MS/s at tt) took 57 to 69 CPU minutes of analysis each under
-the run's full load, the 30 mismatch samples of each configuration 17 CPU minutes or less. That is far
+the run's full load. That is far
 above the 30 minutes of wall time CI aims at and the 150 CPU minutes that a 2-core machine would need
 to finish within 120 minutes, and it stands in `signoff/pending` as `ci_time`. Three quarters of a
 monitor run goes to device evaluation, and every solver setting that would have shortened it changed
