@@ -94,9 +94,9 @@ Ports
 Performance
 -----------
 
-Figures at tt (1.80 V, 27 C) on the schematic, from ``signoff sim signoff/hokdroop.toml monitor
---corner tt`` for the whole-circuit figures and from the clean-clone ``signoff run
-signoff/hokdroop.toml`` for the others. The README gives every row at every corner.
+Figures at tt (1.80 V, 27 C) from the clean-clone run of ``.ci/run`` (``signoff run
+signoff/hokdroop.toml``), with the comparator array extracted from its layout and the other blocks
+simulated from their schematics. The README gives every row at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -104,27 +104,27 @@ signoff/hokdroop.toml`` for the others. The README gives every row at every corn
    * - Quantity
      - Value
    * - enable to first valid code
-     - 941 ns
+     - 836 ns
    * - calibrated trims
-     - ratio 31, rail 11, span 1
+     - ratio 30, rail 10, span 1
    * - INL, largest of the 15 transitions
-     - 0.46 LSB
+     - 0.65 LSB
    * - mid-scale transition error
-     - 0.05 LSB
+     - 0.12 LSB
    * - DNL, worst of 30 mismatch samples
-     - 0.39 LSB
+     - 0.42 LSB (0.35 LSB on the array's own testbench)
    * - full-scale step to the right code
-     - 1.65 cycles (2.70 at 200 MS/s)
+     - 1.65 cycles (1.7 at 200 MS/s)
    * - comparator rail ripple
-     - 2.53 mV peak to peak
+     - 2.69 mV peak to peak
    * - comparator rail shift across valid
-     - 1.8 mV
+     - 2.0 mV
    * - analog supply power at 125 MS/s
-     - 2.19 mW
+     - 2.42 mW
    * - power-down current
-     - 0.016 uA
+     - 0.018 uA
    * - regulator phase margin, start-up
-     - 71.0 deg, 209 ns
+     - 71.0 deg, 210 ns
 
 The calibration logic's own supply is not included, because d_cosim draws none; its clock stops at
 valid, and its leakage waits for the flow's estimate. The plots below come from the same monitor run's
@@ -136,9 +136,11 @@ ramp at tt (``scripts/plots.py``).
 Limits of this cut
 ------------------
 
-The comparator rail ripple exceeds 3.5 mV at ff and fs, where calibration chooses span codes 3 and 2
-and the span fingers load the rail more. The rail moves with the array's load by up to 4 mV across
-valid. At a 1.96 V rail the rail switch, its driver and the reference switch, all 1.8 V devices, see up
-to 2.04 V. At ss the array decides in 3.2 to 3.6 ns against 3 ns. The calibration logic's own leakage and
-power are not in the supply figures until its flow is run. The array is not yet drawn, so every figure
-comes from the schematic. These items stand in ``signoff/pending``.
+The comparator rail ripple exceeds 3.5 mV at ff and fs (4.08 and 4.64 mV), where calibration chooses
+span codes 3 and 2 and the change in the array's load after the largest moves of ``x`` discharges the
+rail before the regulator answers. The rail moves with the array's load by up to 8 mV between code 0
+and code 15 at ss, through the regulator's output resistance of 25 to 90 ohm. At ss the array decides
+in 3.2 to 3.6 ns against 3 ns on the schematic, and the extracted array is 0.54 ns slower at tt. The
+plate's settling margin at ss is 0.61 ns. The calibration logic's own leakage and power are not in the
+supply figures until its flow is run. Only the comparator array is drawn. These items stand in
+``signoff/pending``.

@@ -22,7 +22,7 @@ def main(folder):
     _, rails, codes = monitor.ramp_window(monitor.Run(record, VDD, PERIOD))
     levels, _ = monitor.transitions(codes, rails)
     inl = (levels - monitor.ideal(np.arange(1, 16))) / monitor.LSB
-    run = "monitor bench ramp at tt on the schematic, signoff sim signoff/hokdroop.toml monitor --corner tt"
+    run = "monitor bench ramp at tt, array extracted, other blocks schematic; clean-clone run of .ci/run (signoff run signoff/hokdroop.toml)"
 
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     axis.step(rails, codes, where="post", label="converted")
