@@ -201,9 +201,9 @@ are R16 (case 1) and the rows above (cases 2 and 3).
      - A 2-bit span code of switched first-stage fingers, weighted by k - 8 and chosen at the first
        secant move.
      - thresholds bench rail code at each span code: a code within 3 to 28 at tt, ss, ff, sf, fs, tt at
-       0 and 100 C and ff at 1.71 V (doc/crossings.rst). Monitor bench: span codes 1, 3 and 2 at tt, ff
-       and fs with rail codes 11, 9 and 21, INL at most 0.46 LSB. Met for the span; the ripple the
-       fingers add is open, listed.
+       0 and 100 C and ff at 1.71 V (doc/crossings.rst). Monitor bench in the clean-clone CI run, array
+       extracted: span codes 1, 0, 3, 1 and 2 at tt, ss, ff, sf and fs with rail codes 10, 20, 7, 14
+       and 21, INL at most 0.74 LSB. Met for the span; the ripple at ff and fs is open, listed.
    * - R17
      - valid rises over a clamped rail trim.
      - serious
@@ -240,14 +240,16 @@ are R16 (case 1) and the rows above (cases 2 and 3).
      - serious
      - One whole-circuit bench, monitor, that calibrates once; short block benches; the fault aimed
        at the regulator bench.
-     - clean-clone CI: 56 minutes of wall time with three monitor runs stopped at a 45-minute time-out,
-       about 340 CPU minutes for a whole run. Open, listed (``ci_time``).
+     - clean-clone CI with the array extracted: 85 minutes of wall time and 592 CPU minutes on 8
+       cores, 57 to 69 CPU minutes for each of the six monitor runs. The thresholds and array testbenches
+       no longer solve every DC point from scratch. Open, listed (``ci_time``).
    * - R22
      - The wake-up margin is thin, with 18 fixed settle cycles after a move.
      - moderate
      - Sink and settle counts follow the move's size and direction; the secant step is worked out in
        the search's last cycle.
-     - logic bench: at most 133 cycles from enable against 135; monitor bench 941 ns at tt, 956 at ff, 924 at fs, every figure at least 60 ns inside 1.2 us
+     - logic bench: at most 133 cycles from enable against 135; monitor bench in the clean-clone CI run 836 to
+       988 ns over the five corners against 1.2 us. Met.
    * - R23
      - The full-scale step takes 3.65 cycles at fs.
      - moderate
@@ -256,9 +258,10 @@ are R16 (case 1) and the rows above (cases 2 and 3).
        until the rail settles. The monitor bench holds code 0 for 24 cycles so that the step starts
        from that worst case. Three amplifier changes that lower the output resistance each missed a
        regulator row (design notes), so the regulator is unchanged.
-     - monitor bench step: 1.65 cycles at fs with span code 2, 2.65 at ff, 1.65 at tt, and 4.7 at ss
-       on the upward step, where the rail sits 8.1 mV higher at code 0 (``signoff sim ... monitor
-       --corner ss``, schematic). Open at ss, listed (``step``, ``regulation``).
+     - monitor bench step on the schematic array: 4.7 cycles at ss on the upward step, where the rail
+       sits 8.1 mV higher at code 0 (``signoff sim ... monitor --corner ss``). In the clean-clone CI
+       run, array extracted and rail group on thick-oxide devices: 1.65 to 2.65 cycles at every
+       corner, met. The load regulation itself is open, listed (``regulation``).
    * - R24
      - The regulator's stacked capacitors short ``vcmp`` to ground.
      - serious
