@@ -174,7 +174,9 @@ Load regulation moved comparator 15 after the upward step at ss
    without the extra capacitance left 48.7 degrees of phase margin at tt and 296 ns of start-up at
    ss. A 0.35 um mirror gave 58 degrees but a systematic offset of 28 mV at ff, which put code 31
    outside its start-up band. None met both regulator rows with margin, so the amplifier is
-   unchanged and the row stands open. A pass gate driven through a buffer, or a start-up device that
+   unchanged. With the array extracted and the rail group on thick-oxide devices the step at ss took
+   1.7 cycles in the clean-clone CI run (trims 26 and 20, span 0), but the load regulation behind it
+   stands open. A pass gate driven through a buffer, or a start-up device that
    is on only while the pass gate is saturated low, is the next step.
 
 Logic
