@@ -80,7 +80,7 @@ at the specification's crossings (doc/crossings.rst). CI runs `bash .ci/run`, wh
 uses, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending` and its own wall and CPU minutes.
 
-The last clean-clone run of `.ci/run` on 8 cores took 85 minutes of wall time and 592 CPU minutes.
+The last clean-clone run of `.ci/run` on 8 cores took 80 minutes of wall time and 569 CPU minutes (85 and 592 in the run before it, on the same figures).
 Six monitor runs (five corners and 200 MS/s at tt) took 57 to 69 CPU minutes of analysis each under
 the run's full load. That is far
 above the 30 minutes of wall time CI aims at and the 150 CPU minutes that a 2-core machine would need
