@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout cosim venv monitor test clean
+.PHONY: all netlists layout cosim venv monitor test datasheet clean
 
 all: netlists cosim
 
@@ -27,6 +27,15 @@ test: venv
 # the benches' post scripts run the first python3 on PATH
 monitor: all layout venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/hokdroop.toml monitor --corner tt
+
+# results tables and plots from a finished run, for example
+# make datasheet RUN=build/signoff RUN_NAME="clean-clone run of .ci/run at commit 1234567"
+RUN ?= build/signoff
+datasheet: venv
+	$(if $(RUN_NAME),,$(error RUN_NAME must name the run))
+	$(VENV)/bin/python scripts/datasheet_tables.py $(RUN) --run-name "$(RUN_NAME)" \
+		--config signoff/hokdroop.toml --config signoff/cmp_array.toml --rst doc/rows.rst --readme README.md
+	PYTHONPATH=. $(VENV)/bin/python scripts/plots.py $(RUN)/hokdroop --run-name "$(RUN_NAME)"
 
 netlists: $(NETLISTS)
 

@@ -1,9 +1,22 @@
 hokdroop datasheet
 ==================
 
-hokdroop converts a core supply rail of 1.40 to 1.96 V to a 4-bit code at 125 MS/s, 35 mV a code, in
-SKY130. Transition k (k = 1 to 15) lies at 1.400 + 0.035 k V. The code appears two clock edges after the
-cycle that converted it, and ``valid`` marks the first calibrated code after each enable.
+hokdroop monitors a core supply rail of 1.40 to 1.96 V in SKY130 and converts it to a 4-bit code at
+125 MS/s, 35 mV a code. Transition k (k = 1 to 15) lies at 1.400 + 0.035 k V. The comparators are
+threshold inverters whose switching voltages are set by their own device sizes, so there is no
+resistor ladder. After every enable a calibration against a 1.200 V reference trims the divider
+ratio and the comparator rail, and ``valid`` marks the first calibrated code, within 1.2 us. A code
+appears two clock edges after the cycle that converted it.
+
+.. code-block:: text
+
+    vrail ──PMOS──┐                                   ┌──────── code[3:0], valid
+    vref ───PMOS──┤ divider, 25 units ── x ── 15 comparators ── capture and encoder
+                  │ plates driven from below          (threshold inverters)   (kit cells)
+                  │ 6-bit ratio trim                        ▲ vcmp                  │
+    clk, enable ──┴── phases ── calibration logic ── regulator (5T OTA, PMOS pass,  │
+                                (SystemVerilog,       5-bit res_high_po tap)        │
+                                 d_cosim)  ◄──────── comparators 1, 8, 15 ◄─────────┘
 
 Design
 ------
@@ -13,22 +26,21 @@ Divider
    the rail or the reference, three groups of 2 units for the reference, a half-step capacitor, a 6-bit
    trim bank, one fixed unit and the comparators' own input charge (5.4 pF at tt on the extracted
    array). Every top plate stays on ``x``. Each cycle begins with a reset pulse of about 1.5 ns in
-   which the inputs open, ``x`` is held at ground and the bottom plates are grounded. ``x`` is released
-   first, then the plates, and for the rest of the cycle the rail (through two thick-oxide g5v0d10v5
-   PMOS switches) or the reference (through an lvt switch on vdda levels behind a native 3.3 V cascode)
-   drives the bottom plates, so that ``x`` settles to 0.4 of the rail. The reset is the only switch on
-   ``x``, which makes the charge the same in calibration and in conversion.
+   which the inputs open, ``x`` is held at ground and the bottom plates are grounded. For the rest of
+   the cycle the rail (through two thick-oxide g5v0d10v5 PMOS switches) or the reference (through an
+   lvt switch on vdda levels behind a native 3.3 V cascode) drives the bottom plates, so that ``x``
+   settles to 0.4 of the rail. The reset is the only switch on ``x``, which makes the charge the same
+   in calibration and in conversion.
 
 Comparators
    Fifteen two-stage threshold inverters on the comparator rail ``vcmp``. The first stage is one lvt
-   device a side, sized so that its switching voltage is 0.560 + 0.014 k V at a 1.40 V rail; the second
-   stage carries the diode-connected feedback devices, each bypassed by a switch from the stage input so
-   that the output reaches both rails. A dummy at each end keeps the array regular for its layout.
-   Every comparator but comparator 8 has three NMOS fingers beside its first-stage input device,
-   gates on ``x`` and switches in their sources, weighted by its distance from mid-scale. The 2-bit
-   span code turns them on above mid-scale and off below it as the code rises, which narrows the
-   span of the thresholds and moves the rail code that restores it by 16 to 19 codes a step. Span
-   code 1 places the thresholds at tt, 27 C and a 1.40 V rail.
+   device a side, sized so that its switching voltage is 0.560 + 0.014 k V at a 1.40 V rail. The
+   second stage carries the diode-connected feedback devices, each bypassed by a switch from the stage
+   input so that the output reaches both rails. A dummy at each end keeps the array regular. Every
+   comparator but comparator 8 has three NMOS span fingers beside its first-stage input device, gates
+   on ``x`` and switches in their sources, weighted by its distance from mid-scale. The 2-bit span
+   code narrows the span of the thresholds as it rises and moves the rail code that restores that
+   span by 16 to 19 codes a step. The array is drawn in Magic and is simulated as extracted.
 
 Regulator
    A five-transistor OTA compares a 5-bit res_high_po tap with a held copy of ``vref`` and drives an lvt
@@ -37,25 +49,9 @@ Regulator
    after a downward trim move.
 
 Logic
-   Kit cells gate the clock with ``enable`` in a plain and gate, generate the reset pulse and the switch
+   Kit cells gate the clock with ``enable`` in a plain AND gate, generate the reset pulse and the switch
    drives, capture the comparators on the rising edge and encode them with single-bubble suppression.
-   The calibration is SystemVerilog.
-
-Calibration
------------
-
-After ``enable`` rises the logic waits 40 cycles for the regulator, then runs two interleaved 6-bit
-searches of the ratio trim with the reference on 12 units against comparator 1 and on 16 units against
-comparator 15. Their difference against its ideal (-0.83 steps, from the known 0.14 LSB offsets of the
-two end points) gives the rail code that restores the span. The first move picks the span code that
-places this rail code nearest mid-range, 18 codes a span step, and sets both. After a wait that follows
-the move's size and direction (with the sink on for one cycle a code on a downward move), both
-searches run again and a second move sets the rail alone. A last search with the reference on 14 units
-plus the half-step capacitor, against comparator 8, sets the ratio trim. ``valid`` rises with the first
-code converted on the final trims, and the calibration clock stops. A search that ends on code 0 or 63
-restarts the calibration with ``valid`` low. A second move clamped at rail code 0 or 31, or a second
-round whose end-point error exceeds one span step, is a failed calibration: ``valid`` stays low, the
-calibration clock stops and the trims hold where it stopped until ``enable`` falls.
+   The calibration is SystemVerilog, run in ngspice through d_cosim.
 
 Ports
 -----
@@ -68,70 +64,258 @@ Ports
      - Function
    * - ``vdda``, ``vssa``
      - supply
-     - analog supply, 1.71 to 1.89 V, also the logic's supply
+     - analog supply, also the supply of every logic cell
    * - ``vrail``
      - input
-     - monitored rail, 1.40 to 1.96 V; it supplies the plate charge, about 2.5 mA at 1.96 V
+     - monitored rail; it supplies the plate charge, about 2.5 mA at 1.96 V
    * - ``vref``
      - input
-     - 1.200 V reference
+     - calibration reference
    * - ``clk``
      - input
-     - 125 MHz conversion clock, may run in power-down
+     - conversion clock, may run in power-down
    * - ``enable``
      - input
      - high converts; low powers down and resets the logic
    * - ``code[3:0]``
      - output
-     - rail code
+     - rail code, 0 below 1.435 V, 15 above 1.925 V
    * - ``valid``
      - output
      - high from the first calibrated code until ``enable`` falls
    * - ``trim_offset[5:0]``, ``trim_rail[4:0]``, ``trim_span[1:0]``
      - output
-     - calibration results
+     - calibration results, read only
 
-Performance
------------
-
-Figures at tt (1.80 V, 27 C) from the clean-clone run of ``.ci/run`` (``signoff run
-signoff/hokdroop.toml``), with the comparator array extracted from its layout and the other blocks
-simulated from their schematics. The README gives every row at every corner.
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Value
-   * - enable to first valid code
+     - Range
+   * - analog supply ``vdda``
+     - 1.71 to 1.89 V
+   * - monitored rail ``vrail``
+     - 1.40 to 1.96 V, which may exceed ``vdda`` by up to 0.25 V
+   * - reference ``vref``
+     - 1.200 V
+   * - clock ``clk``
+     - 125 MHz, rail to rail on ``vdda``
+   * - junction temperature
+     - 0 to 100 C
+
+Every figure in this datasheet is simulated at the five corners below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - ``vdda``
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss
+     - ss
+     - 1.71 V
+     - 0 C
+     - high
+   * - ff
+     - ff
+     - 1.89 V
+     - 100 C
+     - low
+   * - sf
+     - sf
+     - 1.80 V
+     - 27 C
+     - typical
+   * - fs
+     - fs
+     - 1.80 V
+     - 27 C
+     - typical
+
+Calibration
+-----------
+
+The rising edge of ``enable`` releases the logic through a two-flop synchroniser, and the logic starts
+from ratio trim 29, rail trim 16 and span code 1. It waits 40 cycles for the regulator, then runs two
+interleaved 6-bit searches of the ratio trim, with the reference on 12 units against comparator 1 and
+on 16 units against comparator 15. Their difference against its ideal (-0.83 steps, from the known
+0.14 LSB offsets of the two end points) gives the rail code that restores the span. The first move
+picks the span code that places this rail code nearest mid-range, 18 codes a span step, and sets both.
+After a wait that follows the move's size and direction (with the sink on for one cycle a code on a
+downward move), both searches run again and a second move sets the rail alone. A last search with the
+reference on 14 units plus the half-step capacitor, against comparator 8, sets the ratio trim.
+``valid`` rises with the first code converted on the final trims, and the calibration clock stops.
+
+.. list-table:: Calibration at tt, times from the rising edge of ``enable``
+   :header-rows: 1
+
+   * - Step
+     - Start
+     - Trims after the step
+   * - synchroniser and 40-cycle wait
+     - 0 ns
+     - ratio 29, rail 16, span 1
+   * - end-point searches
+     - 344 ns
+     - ratio 21
+   * - first move, span and rail
+     - 456 ns
+     - rail 10, span 1
+   * - end-point searches after the settling wait
+     - 600 ns
+     - ratio 29
+   * - second move, rail alone
+     - 712 ns
+     - rail 10
+   * - mid-scale search
+     - 728 ns
+     - ratio 30
+   * - ``valid`` rises
      - 836 ns
-   * - calibrated trims
-     - ratio 30, rail 10, span 1
-   * - INL, largest of the 15 transitions
-     - 0.65 LSB
-   * - mid-scale transition error
-     - 0.12 LSB
-   * - DNL, worst of 30 mismatch samples
-     - 0.42 LSB (0.35 LSB on the array's own testbench)
-   * - full-scale step to the right code
-     - 1.65 cycles (1.7 at 200 MS/s)
-   * - comparator rail ripple
-     - 2.69 mV peak to peak
-   * - comparator rail shift across valid
+     -
+
+The wake time and the final trims depend on the corner.
+
+.. list-table:: Wake-up at each corner
+   :header-rows: 1
+
+   * - Corner
+     - ``enable`` to ``valid``
+     - Ratio trim
+     - Rail trim
+     - Span code
+     - ``vcmp`` shift across ``valid``
+   * - tt
+     - 836 ns
+     - 30
+     - 10
+     - 1
      - 2.0 mV
-   * - analog supply power at 125 MS/s
-     - 2.42 mW
-   * - power-down current
-     - 0.018 uA
-   * - regulator phase margin, start-up
-     - 71.0 deg, 210 ns
+   * - ss
+     - 933 ns
+     - 26
+     - 20
+     - 0
+     - 0.6 mV
+   * - ff
+     - 988 ns
+     - 21
+     - 7
+     - 3
+     - 3.8 mV
+   * - sf
+     - 900 ns
+     - 41
+     - 14
+     - 1
+     - 0.2 mV
+   * - fs
+     - 924 ns
+     - 7
+     - 21
+     - 2
+     - 2.2 mV
 
-The calibration logic's own supply is not included, because d_cosim draws none; its clock stops at
-valid, and its leakage waits for the flow's estimate. The plots below come from the same monitor run's
-ramp at tt (``scripts/plots.py``).
+A search that ends on code 0 or 63 (the rail or the reference missing or out of range) restarts the
+calibration with ``valid`` low. A second move clamped at rail code 0 or 31, or a second round whose
+end-point error exceeds one span step, is a failed calibration. ``valid`` then stays low, the
+calibration clock stops and the trims hold where it stopped until ``enable`` falls.
 
-.. image:: transfer.png
-.. image:: inl.png
+Power-down
+----------
+
+When ``enable`` is low the clock is gated at its first cell and the logic is held in reset. The pass
+device's gate is pulled to ``vdda``, the bias, reference hold switch and tap string carry no current,
+and an NMOS holds ``vcmp`` at ground so that the comparator outputs do not float. ``vcmp`` takes about
+280 ns to discharge after ``enable`` falls, and the supply current settles after that. The power-down
+current is 0.018 uA at tt and 27 C with the clock running, without the calibration logic's own
+leakage, because d_cosim draws no supply current. Every enable starts a full calibration, and the
+trims are not kept across power-down.
+
+Integration
+-----------
+
+The figures of this datasheet hold for the source impedances, decoupling and loads of the monitor
+testbench, which are given below. Other conditions have not been simulated.
+
+Reference
+   ``vref`` is driven through 20 ohm. In calibration the reference groups draw a charge pulse each
+   cycle and must settle to 0.1 LSB within the sample phase, and that time constant counts the 20 ohm,
+   so the source impedance must stay at or below it. Place the reference's decoupling beside the pin.
+   The regulator takes ``vref`` from an internal hold capacitor that is connected to the pin once a
+   cycle, so the pin's load in conversion does not move ``vcmp``.
+
+Analog supply
+   ``vdda`` is fed through 0.2 ohm onto 270 pF of on-chip MIM decoupling (150 units of cap_mim_m3_1,
+   30 by 30 um) beside the block. The analog supply power at 125 MS/s is 2.42 mW at tt.
+
+Monitored rail
+   ``vrail`` is driven through 5 ohm. The rail supplies the plate charge of 10 units each cycle, about
+   2.5 mA on average at 1.96 V, and must settle to a quarter LSB within the sample phase.
+
+Clock
+   ``clk`` is driven through 50 ohm with 100 ps edges. The comparators are captured and the outputs
+   change on the rising edge. The clock may keep running in power-down, where it toggles one input of
+   the gating AND gate.
+
+Enable
+   ``enable`` is driven through 50 ohm with 100 ps edges and is synchronised inside the block, and it
+   resets the logic asynchronously while low. It gates the clock in a plain AND gate, so it should
+   change only while ``clk`` is low, to avoid a short clock pulse. The testbench raises ``enable``
+   once, 24 ns after the start with ``vcmp`` discharged and ``clk`` low. A return to high before
+   ``vcmp`` has discharged has not been simulated.
+
+Outputs
+   Every output drives one sky130_fd_sc_hd__buf_1 in the testbench. ``code[3:0]`` is meaningful only
+   while ``valid`` is high. The trim outputs show the calibration's state and are read only. There is
+   no way to write a trim from outside.
+
+Specification
+-------------
+
+.. include:: rows.rst
+
+The calibration logic's own supply current is not included in ``power`` and ``sleep_current``, because
+d_cosim draws none. At 200 MS/s the calibration at tt lands on ratio trim 21 and reads 4 code centres
+more than a code off, with an INL of 1.58 LSB. That run serves only the step row.
+
+Plots
+-----
+
+.. figure:: transfer.png
+
+   Transfer after calibration, from the ramp of 2.24 mV a conversion in the monitor testbench at tt.
+   Clean-clone run of ``.ci/run`` at commit f50b558, comparator array extracted, other blocks
+   schematic.
+
+.. figure:: inl.png
+
+   INL of each transition against 1.400 + 0.035 k V, from the same ramp. The ramp resolves a
+   transition to 0.064 LSB. Same run and view.
+
+.. figure:: dnl.png
+
+   DNL of each code from the same ramp (bars) and the range over the 30 mismatch samples of the
+   thresholds testbench at tt (lines), each sample referred to its own end-point step. Same run, with
+   the comparator array extracted in both testbenches.
+
+.. figure:: wake.png
+
+   Comparator rail, trim words, ``enable`` and ``valid`` after the rising edge of ``enable`` in the
+   monitor testbench at tt. Same run and view.
+
+``scripts/plots.py`` draws every plot from a run's signoff folder, and with ``--sweep`` also draws
+the thresholds against ``vcmp`` at each span code from a sweep file of the model testbench.
 
 Limits of this cut
 ------------------
