@@ -272,8 +272,9 @@ Enable
    ``enable`` is driven through 50 ohm with 100 ps edges and is synchronised inside the block, and it
    resets the logic asynchronously while low. It gates the clock in a plain AND gate, so it should
    change only while ``clk`` is low, to avoid a short clock pulse. The testbench raises ``enable``
-   once, 24 ns after the start with ``vcmp`` discharged and ``clk`` low. A return to high before
-   ``vcmp`` has discharged has not been simulated.
+   once, 24 ns after the start with ``vcmp`` discharged and as ``clk`` falls, and lowers it while
+   ``clk`` is high. Other edge timings, and a return to high before ``vcmp`` has discharged, have not
+   been simulated.
 
 Outputs
    Every output drives one sky130_fd_sc_hd__buf_1 in the testbench. ``code[3:0]`` is meaningful only
