@@ -1,0 +1,107 @@
+Calibration logic flow
+======================
+
+The calibration logic (``rtl/hokdroop_cal.sv``, module ``hokdroop_cal``) is taken through the
+kit's stock OpenROAD flow on sky130hd by ``make flow``, which runs ``flow/run.sh``. The flow runs in
+``build/flow`` with two cores and takes about nine minutes. ``flow/config.mk`` holds the flow's
+settings and ``flow/constraint.sdc`` the constraints. A final OpenSTA session on the routed netlist
+and the flow's own extraction (``6_final.v`` and ``6_final.spef``) loads one Liberty corner at a
+time and reports the figures, which signoff reads as the ``flow`` command bench.
+
+Floorplan and flow settings
+---------------------------
+
+The core is sized for 40% utilisation with a placement density of 0.6. Synthesis reads the
+SystemVerilog through slang and leaves adders to ABC rather than to the kit's full-adder cells,
+whose ripple carry is slow at the slow corner. Timing repair sees the slow
+(``ss_100C_1v60``) and fast (``ff_n40C_1v95``) Liberty corners together with a hold margin of
+0.1 ns. Repair after the clock tree is run from ``flow/post_cts.tcl``, which reads the
+constraints again with the tree marked as built.
+
+Constraints
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Signal
+     - Constraint
+   * - ``inputs[4]``
+     - calibration clock
+     - 8 ns (125 MHz), driven by a dlclkp_1, 0.2 ns setup and 0.05 ns hold uncertainty
+   * - ``inputs[3]``
+     - reset (enable)
+     - 0.2 to 1.5 ns after the clock, buf_2 driver, removal not timed
+   * - ``inputs[2:0]``
+     - comparator taps k1, k8, k15
+     - 0.2 to 1.5 ns after the rising edge, buf_2 driver, taken on the falling edge
+   * - ``outputs[20:0]``
+     - trims, group selections, sink, valid, done
+     - settled by the end of the reset pulse, 15 fF load
+
+The reset release passes two registers before the sequence leaves its hold, so removal at the
+reset input is not timed. The outputs must settle inside the reset pulse that follows the rising
+edge. That pulse ends 3.3 ns after the clock at the slow corner, 1.9 ns at typical and 1.25 ns at
+the fast corner (the phases block's kit cells in OpenSTA), and each corner is timed against its
+own figure. The flow itself is given the fast figure. Every check carries a 5% derate, early and
+late, on cells and nets.
+
+Figures
+-------
+
+The figures below come from ``make flow``. Slack, power and leakage are OpenSTA estimates on the
+flow's single extraction corner, which is neither the maximum nor the minimum RC corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+     - Typical
+   * - setup slack (``setup_slack_ns``)
+     - -6.263 ns
+     - 0.004 ns
+     -
+   * - hold slack (``hold_slack_ns``)
+     - 0.629 ns
+     - 0.158 ns
+     -
+   * - detailed-route and antenna violations (``route_violations``)
+     - 0
+     -
+     -
+   * - power in calibration (``power_calibration_uw``)
+     -
+     -
+     - 901 uW
+   * - power after valid (``power_valid_uw``)
+     -
+     -
+     - 5.9 uW
+   * - leakage at 1.8 V (``leakage_ua``)
+     -
+     -
+     - 0.0044 uA
+   * - standard cells (``cells``)
+     - 2251
+     -
+     -
+
+The bench prints the worse of the two corners for each slack. The setup miss at the slow corner
+lies on one path through the rail move. The codes and the quotient registered at the end of
+the end-point search feed, in the next cycle, the rail target, the search over the four span codes,
+the clamp, the size of the move and the settling table, about 45 cells deep, before ``settle``,
+``count``, ``sink``, ``state``, ``trim_rail`` and ``trim_span``. The secant step into ``quotient``
+misses too. The path needs about twice the clock period at the slow corner and meets it at the fast
+corner.
+
+Power assumptions
+-----------------
+
+Power is estimated at ``tt_025C_1v80`` with a 125 MHz clock. The comparator taps switch 0.5 times a
+cycle, as a comparator sitting on its threshold does, and the enable is held high. After valid the
+phases block stops the calibration clock, so the clock is removed, every register output is
+given no activity, and only the taps switch, at the same rate. Leakage current is the typical
+leakage power divided by 1.8 V.

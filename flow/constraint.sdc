@@ -1,0 +1,42 @@
+set clock_port [get_ports {inputs[4]}]
+set reset_port [get_ports {inputs[3]}]
+set comparator_ports [get_ports {inputs[2] inputs[1] inputs[0]}]
+
+create_clock -name clk -period 8 $clock_port
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [get_clocks clk]
+}
+
+# drivers and loads of the neighbouring kit cells
+set_driving_cell -lib_cell sky130_fd_sc_hd__dlclkp_1 -pin GCLK $clock_port
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [list $reset_port $comparator_ports]
+set_load 0.015 [all_outputs]
+
+# The comparator taps leave capture registers on the same rising edge through a buf_2 and
+# are taken here on the falling edge, so 1.5 ns of their half period is given to the outside.
+set_input_delay -clock clk -max 1.5 $comparator_ports
+set_input_delay -clock clk -min 0.2 $comparator_ports
+
+# the enable, buffered, is the asynchronous reset
+set_input_delay -clock clk -max 1.5 $reset_port
+set_input_delay -clock clk -min 0.2 $reset_port
+# Removal is not timed because the release passes two registers before the sequence leaves
+# its hold, and every other register is held to its reset value until then.
+set_false_path -hold -from $reset_port
+
+# Group selections and trims change inside the reset pulse that follows the rising edge,
+# and must have settled before it ends. The pulse ends 3.3 ns after the clock with the
+# phases block's kit cells at the slow corner and 1.25 ns at the fast one. The flow, which
+# has both corners loaded, is given the fast figure.
+array set pulse_end {slow 3.3 fast 1.25 typical 1.9 flow 1.25}
+set corner flow
+if {[info exists ::env(HOKDROOP_CORNER)]} {
+  set corner $::env(HOKDROOP_CORNER)
+}
+set_output_delay -clock clk -max [expr {8 - $pulse_end($corner)}] [all_outputs]
+set_output_delay -clock clk -min 0 [all_outputs]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
