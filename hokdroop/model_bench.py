@@ -1,0 +1,210 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hokdroop import model, monitor
+from hokdroop.record import RecordError, crossings, load, run_folder, sample, setting, word
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+PRINTED = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+
+VCMP_A = 1.30
+VCMP_B = 1.50
+SIGMA_SEEDS = range(1, 9)
+SIGMA_VCMP = 1.40
+SIGMA_SPAN = 1
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / \
+    "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+KIT_NAME = re.compile(r"sky130_fd_sc_hd__[a-z0-9_]+")
+
+
+def kit_cells(folder):
+    # signoff hands a command only the project's cells, so the standard cells that the decks and
+    # the block wrappers name are copied from the kit
+    wanted = set()
+    for path in [*DECKS.glob("*.sp"), *(ROOT / "spice").glob("*.spice")]:
+        wanted.update(KIT_NAME.findall(path.read_text()))
+    if not KIT_CELLS.is_file():
+        raise RecordError(f"{KIT_CELLS} is missing")
+    kept, inside = [], False
+    for line in KIT_CELLS.read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == [".subckt"] and fields[1] in wanted:
+            inside = True
+            wanted.discard(fields[1])
+        if inside:
+            kept.append(line)
+            if fields[:1] == [".ends"]:
+                inside = False
+    if wanted:
+        raise RecordError(f"the kit has no {', '.join(sorted(wanted))}")
+    (folder / "kit_cells.spice").write_text("\n".join(kept) + "\n")
+
+
+def parameter_lines(values):
+    lines = []
+    for name, value in values.items():
+        lines.append(f".param {name}={value}")
+        lines.append(f".csparam {name}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, deck, run, values, header="header.spice"):
+    # each run gets its own copy of the deck, with its parameter file and header in place of the
+    # shared names
+    text = (DECKS / deck).read_text()
+    text = text.replace("$ROOT", str(ROOT))
+    text = text.replace(".include header.spice", f".include {header}")
+    text = text.replace(".include parameters.spice", f".include {run}.parameters.spice")
+    text = text.replace(".include cells.spice", ".include cells.spice\n.include kit_cells.spice")
+    (folder / f"{run}.parameters.spice").write_text(parameter_lines(values))
+    (folder / f"{run}.sp").write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with open(folder / f"{run}.log", "w") as log:
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{run}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment)
+    output = (folder / f"{run}.log").read_text()
+    if result.returncode != 0:
+        raise RecordError(f"ngspice stopped with code {result.returncode} in {run} (see {run}.log)")
+    if re.search(r"^error|\berror:", output, re.IGNORECASE | re.MULTILINE):
+        raise RecordError(f"ngspice reported an error in {run} (see {run}.log)")
+    found = {}
+    for line in output.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RecordError(f"{run}: {line.strip()!r} is not a number") from None
+    return found
+
+
+def mismatch_header(folder, seed):
+    text = (folder / "header.spice").read_text()
+    text, switched = re.subn(r"^\.param MC_MM_SWITCH=0$", ".param MC_MM_SWITCH=1", text, flags=re.MULTILINE)
+    text, seeded = re.subn(r"^\.option seed=\d+\s*$", f".option seed={seed}", text, flags=re.MULTILINE)
+    if switched != 1 or seeded != 1:
+        raise RecordError("the corner header has no mismatch switch or seed line to set")
+    name = f"header_seed{seed}.spice"
+    (folder / name).write_text(text)
+    return name
+
+
+def spice_start(folder):
+    # the kit's start-up settings, which signoff gives its own decks but not a command's runs
+    spinit = KIT_CELLS.parents[3] / "libs.tech" / "ngspice" / "spinit"
+    if not spinit.is_file():
+        raise RecordError(f"{spinit} is missing")
+    (folder / ".spiceinit").write_text(spinit.read_text() + "set num_threads=1\nset norefvalue\n")
+
+
+def block_sweeps(folder, corner, short):
+    sweeps = {"vdd": setting("SIGNOFF_VDD"), "temp": setting("SIGNOFF_TEMP"),
+              "vref": setting("SIGNOFF_VREF"), "clock_hz": setting("SIGNOFF_FCLK")}
+    found = simulate(folder, "thresholds.sp", "thresholds",
+                     {"vcmp_a": VCMP_A, "vcmp_b": VCMP_B, "span_first": 0, "span_last": 3, "rail_last": 1})
+    sweeps.update(found)
+    sweeps["vcmp_a"], sweeps["vcmp_b"] = VCMP_A, VCMP_B
+    load = simulate(folder, "regulator_load.sp", "regulator_load", {})
+    sweeps.update(simulate(folder, "regulator.sp", "regulator",
+                           {"load_n0": load["array_load_n0"], "load_n31": load["array_load_n31"]}))
+    sweeps.update(simulate(folder, "divider.sp", "divider", {}))
+    sweeps.update(simulate(folder, "noise.sp", "noise", {}))
+
+    # mismatch at the typical corner only, where the specification's samples are drawn
+    if corner == "tt" and not short:
+        trips = []
+        for seed in SIGMA_SEEDS:
+            header = mismatch_header(folder, seed)
+            found = simulate(folder, "thresholds.sp", f"sigma_seed{seed}",
+                             {"vcmp_a": SIGMA_VCMP, "vcmp_b": SIGMA_VCMP, "span_first": SIGMA_SPAN,
+                              "span_last": SIGMA_SPAN, "rail_last": 0}, header=header)
+            trips.append([found[f"threshold_s{SIGMA_SPAN}_a_k{k}"] for k in range(1, 16)])
+        spread = np.std(np.array(trips), axis=0, ddof=1)
+        sweeps.update({f"sigma_k{k}": float(spread[k - 1]) for k in range(1, 16)})
+        sweeps["sigma_samples"] = len(SIGMA_SEEDS)
+    names = model.sweep_names(corner == "tt" and not short)
+    missing = [name for name in names if name not in sweeps]
+    if missing:
+        raise RecordError(f"the block runs printed no {', '.join(missing[:3])}")
+    return {name: sweeps[name] for name in names}
+
+
+def ramp_levels(folder, trims):
+    bits = {}
+    bits.update({f"offset{bit}": (trims.offset >> bit) & 1 for bit in range(6)})
+    bits.update({f"rail{bit}": (trims.rail >> bit) & 1 for bit in range(5)})
+    bits.update({f"span{bit}": (trims.span >> bit) & 1 for bit in range(2)})
+    simulate(folder, "ramp.sp", "ramp", bits)
+    names = ["v(clk)", "v(vrail_source)", *[f"v(code{bit})" for bit in range(4)], "v(vcmp)"]
+    record = load(folder / "ramp.dat", names)
+    vdd, period = setting("SIGNOFF_VDD"), 1 / setting("SIGNOFF_FCLK")
+    time, threshold = record["time"], vdd / 2
+
+    # a code read in the middle of a cycle was captured at the edge before, at the end of the
+    # evaluation that saw the rail
+    edges = crossings(time, record["v(clk)"], threshold)
+    rail = record["v(vrail_source)"]
+    moving = time[np.nonzero(np.abs(np.diff(rail)) > 1e-9)[0]]
+    if len(moving) == 0:
+        raise RecordError("the rail never moves in the ramp run")
+    edges = edges[(edges > moving[0] + 2 * period) & (edges < moving[-1])]
+    if len(edges) < 100:
+        raise RecordError(f"the ramp holds only {len(edges)} conversions")
+    rails = sample(time, rail, edges[:-1] - period / 8)
+    codes = word(time, [record[f"v(code{bit})"] for bit in range(4)], edges[1:] + period / 2, threshold)
+    levels, reached = monitor.transitions(codes, rails)
+    if not np.all(reached):
+        missing = [str(k) for k in range(1, 16) if not reached[k - 1]]
+        raise RecordError(f"the ramp never reaches code {', '.join(missing)}")
+    return levels, monitor.reversals(codes)
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main(arguments):
+    if arguments not in ([], ["short"]):
+        raise RecordError("usage: python3 -m hokdroop.model_bench [short]")
+    short = arguments == ["short"]
+    folder = run_folder()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    for name in ("header.spice", "cells.spice"):
+        if not (folder / name).is_file():
+            raise RecordError(f"{name} is missing from {folder}")
+    spice_start(folder)
+    kit_cells(folder)
+    (folder / "compatibility.cmd").write_text((ROOT / "benches" / "compatibility.cmd").read_text())
+
+    sweeps = block_sweeps(folder, corner, short)
+    path = folder / "model_sweeps.txt"
+    path.write_text("".join(f"{name} = {value:.9e}\n" for name, value in sweeps.items()))
+    parameters = model.load(path)
+    figures = model.figures(parameters)
+    for name, value in figures.items():
+        show(name, value)
+
+    # the transistors on the model's trims, over a ramp
+    if corner == "tt" and not short:
+        trims = model.calibrate(parameters)
+        if not trims.calibrated:
+            raise RecordError("the model's calibration failed, so there are no trims for the ramp")
+        levels, reversals = ramp_levels(folder, trims)
+        predicted = model.transition_levels(parameters, trims)
+        show("transition_rms_lsb", float(model.transition_rms_lsb(predicted, levels)))
+        show("transition_worst_lsb", float(np.max(np.abs(predicted - levels)) / model.LSB))
+        show("ramp_inl_lsb", float(np.max(np.abs(levels - model.ideal_levels())) / model.LSB))
+        show("ramp_reversals", reversals)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (RecordError, model.ModelError) as error:
+        sys.exit(f"model: {error}")
