@@ -54,6 +54,7 @@ module hokdroop_cal (
   typedef enum logic [3:0] {
     START,
     ENDS,
+    AIM,
     MOVE,
     SINK,
     SETTLE,
@@ -81,7 +82,10 @@ module hokdroop_cal (
   logic [5:0] code_low, code_high;
   logic seen_low, seen_middle, seen_high;
   logic [6:0] quotient;
-  logic negative;
+  logic negative, beyond_budget;
+  logic [4:0] rail_next;
+  logic [1:0] span_next;
+  logic clamped;
 
   // binary search, a tried bit is kept when x stayed above the threshold
   function automatic logic [5:0] search_step(input logic [5:0] code, input logic [3:0] index,
@@ -124,14 +128,27 @@ module hokdroop_cal (
     return {int'(size) > SPAN_BUDGET, error[13] != (SLOPE < 0), change > 9'd64 ? 7'd64 : change[6:0]};
   endfunction
 
+  // The step of every difference of the six-bit searches is worked out at elaboration and looked
+  // up, because the product above takes more than a cycle at the slow corner.
+  function automatic logic [128*9-1:0] secant_steps();
+    for (int difference = -64; difference < 64; difference++)
+      secant_steps[9*(difference+64)+:9] = secant(8'(difference));
+  endfunction
+
+  localparam logic [128*9-1:0] SECANT_STEPS = secant_steps();
+
+  function automatic logic [8:0] secant_step(input logic [6:0] difference);
+    return SECANT_STEPS[9*{~difference[6], difference[5:0]}+:9];
+  endfunction
+
   // The high end's last decision only keeps or clears the lowest bit of its code, so the step is
-  // worked out for both from the registered codes, and the decision picks one.
-  logic signed [7:0] difference;
+  // looked up for both from the registered codes, and the decision picks one.
+  logic [6:0] difference;
   logic [8:0] secant_kept, secant_cleared, secant_final;
 
-  assign difference = 8'({2'b00, code_high}) - 8'({2'b00, code_low});
-  assign secant_kept = secant(difference);
-  assign secant_cleared = secant(difference - 8'sd1);
+  assign difference = 7'(code_high) - 7'(code_low);
+  assign secant_kept = secant_step(difference);
+  assign secant_cleared = secant_step(difference - 7'd1);
   assign secant_final = seen_high ? secant_kept : secant_cleared;
 
   // rail code needed at the present span code
@@ -139,44 +156,42 @@ module hokdroop_cal (
 
   assign rail_target = negative ? 9'(trim_rail) - 9'(quotient) : 9'(trim_rail) + 9'(quotient);
 
-  // first move, the span code whose rail code lies nearest mid-range (15.5)
+  // The first move always starts from the nominal trims, so its span choice depends on the
+  // quotient alone. The rail codes of successive span codes lie SPAN_STEP_CODES apart, so the one
+  // nearest mid-range (15.5) is that of the lowest span code whose rail code is no more than half
+  // a span step short of mid-range, coming from the lower span codes.
+  logic signed [8:0] first_target;
   logic [1:0] span_choice;
   logic signed [8:0] rail_choice;
 
+  assign first_target = negative ? 9'(RAIL_NOMINAL) - 9'(quotient) : 9'(RAIL_NOMINAL) + 9'(quotient);
+
   always_comb begin
-    int candidate, distance, best;
-    span_choice = trim_span;
-    rail_choice = rail_target;
-    best = 1024;
-    for (int code = 0; code < 4; code++) begin
-      candidate = int'(rail_target) + SPAN_DIRECTION * SPAN_STEP_CODES * (code - int'(trim_span));
-      distance = 2 * candidate - 31;
-      if (distance < 0) distance = -distance;
-      if (distance < best) begin
-        best = distance;
-        span_choice = 2'(code);
-        rail_choice = 9'(candidate);
-      end
-    end
+    int centred;
+    centred = SPAN_DIRECTION * (2 * int'(first_target) - 31);
+    span_choice = 2'd3;
+    for (int code = 2; code >= 0; code--)
+      if (centred >= -SPAN_STEP_CODES * (1 + 2 * (code - int'(SPAN_NOMINAL)))) span_choice = 2'(code);
+    rail_choice = first_target
+                  + 9'(SPAN_DIRECTION * SPAN_STEP_CODES * (int'(span_choice) - int'(SPAN_NOMINAL)));
   end
 
   // rail move, a second move beyond either end of the rail trim fails the calibration
   logic signed [8:0] rail_goal;
-  logic [4:0] rail_next, rail_move, rail_drop, rail_return;
-  logic clamped;
+  logic [4:0] rail_move, rail_drop, rail_return;
 
   assign rail_goal = second_round ? rail_target : rail_choice;
-  assign clamped = rail_goal < 9'sd0 || rail_goal > 9'sd31;
-  assign rail_next = rail_goal < 9'sd0 ? 5'd0 : rail_goal > 9'sd31 ? 5'd31 : rail_goal[4:0];
   assign rail_move = trim_rail > rail_next ? trim_rail - rail_next : rail_next - trim_rail;
   assign rail_drop = trim_rail > rail_next ? rail_move : 5'd0;
   assign rail_return = trim_rail > RAIL_NOMINAL ? trim_rail - RAIL_NOMINAL : 5'd0;
 
-  // an end code means a missing or out-of-range reference or rail
+  // An end code means a missing or out-of-range reference or rail. The codes are tested once
+  // registered, in the cycle after their search, because a search's last decision arrives half a
+  // cycle after the edge and the restart reaches most registers.
   logic restart;
 
-  assign restart = (state == ENDS && step == 4'd13 && (end_code(code_low) || end_code(high_next)))
-                   || (state == MIDDLE && step == 4'd12 && end_code(middle_next));
+  assign restart = (state == AIM && (end_code(code_low) || end_code(code_high)))
+                   || (state == LATENCY && count == 8'd0 && end_code(code_low));
 
   // group selection for the evaluation that follows this rising edge
   logic [4:0] selection;
@@ -220,6 +235,10 @@ module hokdroop_cal (
       code_high <= 6'd0;
       quotient <= 7'd0;
       negative <= 1'b0;
+      beyond_budget <= 1'b0;
+      rail_next <= RAIL_NOMINAL;
+      span_next <= SPAN_NOMINAL;
+      clamped <= 1'b0;
       trim_offset <= OFFSET_NOMINAL;
       trim_rail <= RAIL_NOMINAL;
       trim_span <= SPAN_NOMINAL;
@@ -265,13 +284,21 @@ module hokdroop_cal (
 
           // a change of 64 codes or more takes the rail to an end anyway
           if (step == 4'd13) begin
-            {negative, quotient} <= secant_final[7:0];
-            if (second_round && secant_final[8]) begin
-              state <= FAILED;
-              done <= 1'b1;
-            end else begin
-              state <= MOVE;
-            end
+            {beyond_budget, negative, quotient} <= secant_final;
+            state <= AIM;
+          end
+        end
+
+        // the move is registered here and taken in the next cycle
+        AIM: begin
+          rail_next <= rail_goal < 9'sd0 ? 5'd0 : rail_goal > 9'sd31 ? 5'd31 : rail_goal[4:0];
+          clamped <= rail_goal < 9'sd0 || rail_goal > 9'sd31;
+          span_next <= second_round ? trim_span : span_choice;
+          if (second_round && beyond_budget) begin
+            state <= FAILED;
+            done <= 1'b1;
+          end else begin
+            state <= MOVE;
           end
         end
 
@@ -281,11 +308,10 @@ module hokdroop_cal (
             state <= FAILED;
             done <= 1'b1;
           end else begin
-            if (!second_round) trim_span <= span_choice;
+            trim_span <= span_next;
             count <= 8'(SINK_CYCLES_PER_CODE) * 8'(rail_drop);
             sink <= rail_drop != 5'd0;
-            settle <= settle_cycles(rail_move, trim_rail < rail_next, second_round,
-                                    !second_round && span_choice != trim_span);
+            settle <= settle_cycles(rail_move, trim_rail < rail_next, second_round, span_next != trim_span);
             if (rail_drop != 5'd0) state <= SINK;
             else state <= SETTLE;
           end
