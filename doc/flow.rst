@@ -61,12 +61,12 @@ flow's single extraction corner, which is neither the maximum nor the minimum RC
      - Fast
      - Typical
    * - setup slack (``setup_slack_ns``)
-     - -6.263 ns
-     - 0.004 ns
+     - 0.402 ns
+     - 0.146 ns
      -
    * - hold slack (``hold_slack_ns``)
-     - 0.629 ns
-     - 0.158 ns
+     - 0.642 ns
+     - 0.163 ns
      -
    * - detailed-route and antenna violations (``route_violations``)
      - 0
@@ -75,27 +75,32 @@ flow's single extraction corner, which is neither the maximum nor the minimum RC
    * - power in calibration (``power_calibration_uw``)
      -
      -
-     - 901 uW
+     - 990 uW
    * - power after valid (``power_valid_uw``)
      -
      -
-     - 5.9 uW
+     - 5.8 uW
    * - leakage at 1.8 V (``leakage_ua``)
      -
      -
-     - 0.0044 uA
+     - 0.0020 uA
    * - standard cells (``cells``)
-     - 2251
+     - 1156
      -
      -
 
-The bench prints the worse of the two corners for each slack. The setup miss at the slow corner
-lies on one path through the rail move. The codes and the quotient registered at the end of
-the end-point search feed, in the next cycle, the rail target, the search over the four span codes,
-the clamp, the size of the move and the settling table, about 45 cells deep, before ``settle``,
-``count``, ``sink``, ``state``, ``trim_rail`` and ``trim_span``. The secant step into ``quotient``
-misses too. The path needs about twice the clock period at the slow corner and meets it at the fast
-corner.
+The bench prints the worse of the two corners for each slack. At the slow corner the worst
+path is the secant step from the registered codes into ``quotient``, which is looked up in a
+table built at elaboration. At the fast corner it is a trim output against the end of the reset
+pulse.
+
+The rail move is spread over three cycles so that each register-to-register path fits one
+period at the slow corner. The cycle that ends the end-point searches registers the secant step,
+the next one (``AIM``) the clamped rail code, the span code and the clamp flag, and the move
+itself then sets the trims, the sink count and the settling wait. Because the first move always
+starts from the nominal trims, its span choice is a comparison of the quotient against fixed
+bounds. The end-code test that restarts the calibration is made on the registered codes in the
+cycle after each search, since a search's last decision arrives on the falling edge.
 
 Power assumptions
 -----------------
