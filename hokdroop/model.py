@@ -36,6 +36,7 @@ OFFSET_CODES = 64
 RAIL_CODES = 32
 SPAN_CODES = 4
 TRIM_POINTS = (0, 32, 63)
+DECISION_COMPARATORS = (1, 8, 15)
 RAIL_POINTS = (1.40, 1.96)
 SELECTIONS = ("low", "high", "middle")
 
@@ -68,6 +69,7 @@ LINE = re.compile(rf"\s*({NAME})\s*=\s*({NUMBER})\s*")
 def sweep_names(with_sigma):
     names = ["vdd", "temp", "vref", "clock_hz", "vcmp_n0", "vcmp_n31", "vcmp_a", "vcmp_b",
              "noise_ktc_v", "noise_comparator_v"]
+    names += [f"decision_offset_k{k}" for k in DECISION_COMPARATORS]
     names += [f"x_rail_t{t}_v{round(100 * v)}" for t in TRIM_POINTS for v in RAIL_POINTS]
     names += [f"x_{selection}_t{t}" for selection in SELECTIONS for t in TRIM_POINTS]
     names += [f"threshold_s{s}_{side}_k{k}" for s in range(SPAN_CODES) for side in "ab"
@@ -162,6 +164,7 @@ class Parameters:
     conversion: tuple  # TrimCurve at each of RAIL_POINTS
     calibration: dict  # TrimCurve for each selection
     noise: Noise
+    decision: np.ndarray  # overdrive each comparator needs within one evaluation, volts at x
     sigma: np.ndarray = None
     sigma_samples: int = 0
 
@@ -186,6 +189,8 @@ class Parameters:
                 conversion=tuple(curve("x_rail", f"_v{round(100 * v)}") for v in RAIL_POINTS),
                 calibration={selection: curve(f"x_{selection}") for selection in SELECTIONS},
                 noise=Noise(sweeps["noise_ktc_v"], sweeps["noise_comparator_v"]),
+                decision=np.interp(TRANSITION_NUMBERS, DECISION_COMPARATORS,
+                                   [sweeps[f"decision_offset_k{k}"] for k in DECISION_COMPARATORS]),
                 sigma=sigma,
                 sigma_samples=int(sweeps.get("sigma_samples", 0)),
             )
@@ -211,8 +216,12 @@ class Parameters:
     def sensitivity(self):
         return (self.thresholds_b - self.thresholds_a) / (self.vcmp_b - self.vcmp_a)
 
+    # A comparator is captured at the end of its evaluation, so x must pass its DC trip point by
+    # the overdrive that decides within that time. The overdrive is measured for comparators 1, 8
+    # and 15 and taken as linear in between.
     def thresholds(self, vcmp, span_code):
-        return self.thresholds_a[span_code] + self.sensitivity()[span_code] * (vcmp - self.vcmp_a)
+        return (self.thresholds_a[span_code] + self.sensitivity()[span_code] * (vcmp - self.vcmp_a)
+                + self.decision)
 
     # divider, x = G(t) v + E(t) in conversion [plan, Sampler and divider]
     def gain(self, t):

@@ -110,6 +110,7 @@ def block_sweeps(folder, corner, short):
                      {"vcmp_a": VCMP_A, "vcmp_b": VCMP_B, "span_first": 0, "span_last": 3, "rail_last": 1})
     sweeps.update(found)
     sweeps["vcmp_a"], sweeps["vcmp_b"] = VCMP_A, VCMP_B
+    sweeps.update(simulate(folder, "decision.sp", "decision", {}))
     load = simulate(folder, "regulator_load.sp", "regulator_load", {})
     sweeps.update(simulate(folder, "regulator.sp", "regulator",
                            {"load_n0": load["array_load_n0"], "load_n31": load["array_load_n31"]}))

@@ -49,7 +49,7 @@ def test_generated_case_is_current():
 
 def test_reads_the_case(params):
     values = model.read_sweeps(CASE)
-    assert len(values) == 161
+    assert len(values) == 164
     assert values["x_low_t32"] == pytest.approx(synthetic.x_of(12 * 1.2 - 0.01, 32), rel=1e-6)
     assert params.sigma is not None and params.sigma_samples == 30
 

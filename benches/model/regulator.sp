@@ -7,9 +7,9 @@ hokdroop model: comparator rail at rail codes 0 and 31, clocked, on the array's 
 .include $ROOT/spice/regulator.spice
 
 * The reference hold and the dummy load switch with the clock, so the rail sits a few mV away from
-* its operating point; each code runs from that point for 50 cycles, the last five averaged.
+* its operating point; each code runs from that point for 32 cycles, the last five averaged.
 .param period={1/fclk}
-.param t_stop={50.5*period}
+.param t_stop={32.5*period}
 .csparam clock_period={period}
 .csparam t_stop={t_stop}
 .csparam supply={vdd}
@@ -51,8 +51,8 @@ foreach code 0 31
     alter rload = $&load_n31
   end
   tran 100p $&t_stop
-  let from = 45.5*clock_period
-  let to = 50.5*clock_period
+  let from = 27.5*clock_period
+  let to = 32.5*clock_period
   meas tran level avg v(vcmp) from=$&from to=$&to
   let value = level
   echo "vcmp_n$code = $&value"

@@ -1,40 +1,24 @@
-hokdroop model: the array's supply current at rail codes 0 and 31, x held at mid-scale
+hokdroop model: the array's mean supply current while converting at mid-scale, at rail codes 0 and 31
 
 .include header.spice
 .include cells.spice
 .include parameters.spice
-.include $ROOT/spice/regulator.spice
+
+* x is reset for the first 1.5 ns of each cycle and shares at the centre of code 8 for the rest
+.param period={1/fclk}
+.csparam clock_period={period}
 .csparam supply={vdd}
+.csparam rail_top={1.2 + 0.4}
 
 vdda vdda 0 {vdd}
-vreference reference_source 0 {vref}
-rreference reference_source vref 20
-
-vclock clock_source 0 0
-xclock clock_source 0 0 vdda vdda clock sky130_fd_sc_hd__buf_2
-venable enable_source 0 {vdd}
-xenable enable_source 0 0 vdda vdda en sky130_fd_sc_hd__buf_2
-xsample clock en 0 0 vdda vdda ps sky130_fd_sc_hd__and2_1
-xshare clock en 0 0 vdda vdda ph sky130_fd_sc_hd__nand2_1
-vlow low_source 0 0
-xsink low_source 0 0 vdda vdda sink sky130_fd_sc_hd__buf_2
-vr0 r0_source 0 0
-vr1 r1_source 0 0
-vr2 r2_source 0 0
-vr3 r3_source 0 0
-vr4 r4_source 0 0
-xr0 r0_source 0 0 vdda vdda r0 sky130_fd_sc_hd__buf_2
-xr1 r1_source 0 0 vdda vdda r1 sky130_fd_sc_hd__buf_2
-xr2 r2_source 0 0 vdda vdda r2 sky130_fd_sc_hd__buf_2
-xr3 r3_source 0 0 vdda vdda r3 sky130_fd_sc_hd__buf_2
-xr4 r4_source 0 0 vdda vdda r4 sky130_fd_sc_hd__buf_2
-
-xregulator vdda 0 vref en ph ps sink r0 r1 r2 r3 r4 vcmp feedback feedback regulator
+vcmp_source vcmp_source 0 1.2
+rcmp vcmp_source vcmp 1
 varray_probe vcmp vcmp_array 0
 
-* x held at mid-scale, span code 1
-vx x_source 0 0.672
+vx x_source 0 pulse(0 {0.4*1.6975} 1.5n 100p 100p {period-1.7n} {period})
 rx x_source x 5
+xdivider x 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=25
+
 vspan0 span0_source 0 {vdd}
 vspan1 span1_source 0 0
 xspan0 span0_source 0 0 vdda vdda span0 sky130_fd_sc_hd__buf_1
@@ -42,19 +26,37 @@ xspan1 span1_source 0 0 vdda vdda span1 sky130_fd_sc_hd__buf_1
 xspan0_b span0_source 0 0 vdda vdda span0_b sky130_fd_sc_hd__inv_1
 xspan1_b span1_source 0 0 vdda vdda span1_b sky130_fd_sc_hd__inv_1
 xarray vcmp_array 0 x span0 span1 span0_b span1_b c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 cmp_array
+c1_wire c1 0 5f
+c2_wire c2 0 5f
+c3_wire c3 0 5f
+c4_wire c4 0 5f
+c5_wire c5 0 5f
+c6_wire c6 0 5f
+c7_wire c7 0 5f
+c8_wire c8 0 5f
+c9_wire c9 0 5f
+c10_wire c10 0 5f
+c11_wire c11 0 5f
+c12_wire c12 0 5f
+c13_wire c13 0 5f
+c14_wire c14 0 5f
+c15_wire c15 0 5f
 
 .control
 set num_threads=1
 option rshunt=1e12
-op
-let value = v(vcmp)/i(varray_probe)
-echo "array_load_n0 = $&value"
-destroy all
-foreach bit 0 1 2 3 4
-  alter @vr{$bit}[dc] = $&supply
+let stop = 3*clock_period
+let from = clock_period
+foreach code 0 31
+  if $code eq 31
+    alter @vcmp_source[dc] = $&rail_top
+  end
+  tran 50p $&stop
+  meas tran current avg i(varray_probe) from=$&from to=$&stop
+  meas tran level avg v(vcmp) from=$&from to=$&stop
+  let value = level/current
+  echo "array_load_n$code = $&value"
+  destroy all
 end
-op
-let value = v(vcmp)/i(varray_probe)
-echo "array_load_n31 = $&value"
 .endc
 .end

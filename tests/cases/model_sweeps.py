@@ -59,7 +59,8 @@ def synthetic(restored_at=RESTORED_AT, span_step=18.0, vref=VREF, sigma=True):
     """Sweep values of the corner, with the span at span code 1 restored at rail code restored_at."""
     values = {"vdd": 1.8, "temp": 27.0, "vref": vref, "clock_hz": 125e6, "vcmp_n0": VCMP_N0,
               "vcmp_n31": VCMP_N31, "vcmp_a": VCMP_A, "vcmp_b": VCMP_B,
-              "noise_ktc_v": 12e-6, "noise_comparator_v": 250e-6}
+              "noise_ktc_v": 12e-6, "noise_comparator_v": 250e-6,
+              "decision_offset_k1": 0.0, "decision_offset_k8": 0.0, "decision_offset_k15": 0.0}
     for t in (0, 32, 63):
         for rail in (1.40, 1.96):
             values[f"x_rail_t{t}_v{round(100 * rail)}"] = x_of(UNITS_RAIL * rail + INJECTED, t)
