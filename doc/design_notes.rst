@@ -229,6 +229,46 @@ Icarus rejects array parameters
    Icarus 13 rejects packed and unpacked array localparams, so the calibration's wait tables are
    flat vectors of 6-bit fields.
 
+Slow full adders in the flow
+   With the kit's full-adder cells the setup slack after synthesis was -10.6 ns at the slow Liberty
+   corner, because the carry ripples slowly there. The flow now lets ABC build the adders
+   (``ADDER_MAP_FILE`` empty), which gave -6.0 ns. Swapping the arithmetic operators kept the
+   32-bit adders as separate blocks and gave -27 ns.
+
+Rail move missed the clock at the slow corner
+   The codes and quotient registered at the end of the end-point searches fed, in one cycle, the rail
+   target, a search over the four span codes, the clamp, the move size and the settle table, about 45
+   cells and 15 ns at ss_100C_1v60, and the secant step before it missed by about 4 ns. The step is
+   now looked up in a table built at elaboration, the move is registered one cycle ahead (clamped rail
+   code, span code, clamp flag), the first move's span choice compares the quotient with fixed bounds
+   because that move always starts from the nominal trims, and the end-code test runs on the
+   registered codes in the cycle after each search. Setup slack at the slow corner went from -6.26 to
+   +0.40 ns for one extra cycle a round. The logic bench's worst case rose from 133 to 135 cycles to
+   valid, at its limit.
+
+Fast-corner outputs left unrepaired
+   Given only the slow corner's end of the reset pulse, the flow left a trim output 0.03 ns late at
+   the fast corner, where the pulse ends after 1.25 ns. Each corner now has its own output figure.
+
+Model
+-----
+
+Model rail taken from a DC operating point
+   The first model took the comparator rail at each code from an operating point with the array
+   loaded at mid-scale. In the clocked regulator the reference hold and dummy load switch every cycle,
+   and in conversion the array's mean load is not its load at comparator 8's trip point, so the rail
+   in the transistor ramp sat 12 mV higher at code 13 and every transition read 0.36 to 0.63 LSB above
+   the model (0.47 LSB RMS at tt, against 0.25). The rail now comes from a clocked run of the
+   regulator on a resistor that draws the array's mean current while converting at mid-scale, which
+   took the same comparison to 0.31 LSB RMS.
+
+Comparators captured before they had decided
+   The thresholds come from DC sweeps, but a comparator is captured 3.55 ns after x is released, so x
+   must pass its DC trip point by the overdrive that decides in that time, 3.4 to 4.7 mV at x at tt
+   for comparators 8, 1 and 15. The model bench finds it by bisection on a stepped x for those three
+   comparators and adds it, interpolated, to every threshold, which took the comparison at the same
+   trims to 0.09 LSB RMS.
+
 Benches
 -------
 

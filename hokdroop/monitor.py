@@ -1,4 +1,6 @@
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -15,12 +17,32 @@ SHIFT_CYCLES = 8
 SLEEP_SETTLE = 300e-9
 SLEEP_WINDOW_MIN = 80e-9
 
+# the calibration logic draws no supply in d_cosim, so the power figures add the flow's estimate
+LOGIC_ESTIMATE = Path(__file__).resolve().parent.parent / "flow" / "logic_estimate.txt"
+
 CODE_BITS = [f"v(code{bit})" for bit in range(4)]
 OFFSET_BITS = [f"v(trim_offset{bit})" for bit in range(6)]
 RAIL_BITS = [f"v(trim_rail{bit})" for bit in range(5)]
 SPAN_BITS = [f"v(trim_span{bit})" for bit in range(2)]
 NAMES = ["v(clk)", "v(enable)", "v(vrail_source)", "v(valid)", *CODE_BITS, *OFFSET_BITS, *RAIL_BITS,
          *SPAN_BITS, "v(xdut.vcmp)", "i(vdda)"]
+
+
+def logic_estimate(path=None):
+    path = LOGIC_ESTIMATE if path is None else path
+    if not Path(path).is_file():
+        raise RecordError(f"{path} is missing")
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        match = re.fullmatch(r"(power_valid_uw|leakage_ua) = ([0-9.eE+-]+)", line.strip())
+        if not match:
+            raise RecordError(f"{path}: {line.strip()!r} is not an estimate line")
+        found[match[1]] = float(match[2])
+    if set(found) != {"power_valid_uw", "leakage_ua"}:
+        raise RecordError(f"{path} lacks power_valid_uw or leakage_ua")
+    return found
 
 
 def centre(code):
@@ -257,7 +279,10 @@ def ramp(run):
 
     # analog supply power over the ramp, whole cycles
     supply = -average(run.time, run.record["i(vdda)"], instants[0], instants[-1])
-    result["power_mw"] = 1e3 * supply * run.vdd
+    result["power_analog_mw"] = 1e3 * supply * run.vdd
+    estimate = logic_estimate()
+    result["power_logic_estimate_mw"] = 1e-3 * estimate["power_valid_uw"]
+    result["power_mw"] = result["power_analog_mw"] + result["power_logic_estimate_mw"]
     return result
 
 
@@ -286,7 +311,9 @@ def sleep(run):
     edges = edges[edges > run.enable_off + SLEEP_SETTLE]
     if len(edges) < 2 or edges[-1] - edges[0] < SLEEP_WINDOW_MIN:
         raise RecordError(f"power-down lasts {(run.time[-1] - run.enable_off) * 1e9:.0f} ns, too short to settle")
-    return {"sleep_ua": -1e6 * average(run.time, run.record["i(vdda)"], edges[0], edges[-1])}
+    analog = -1e6 * average(run.time, run.record["i(vdda)"], edges[0], edges[-1])
+    leakage = logic_estimate()["leakage_ua"]
+    return {"sleep_analog_ua": analog, "sleep_logic_estimate_ua": leakage, "sleep_ua": analog + leakage}
 
 
 def figures(record, vdd, period):

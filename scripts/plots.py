@@ -1,4 +1,4 @@
-# PYTHONPATH=. build/venv/bin/python scripts/plots.py build/signoff/hokdroop --run-name "..." [--sweep FILE]
+# PYTHONPATH=. build/venv/bin/python scripts/plots.py build/signoff/hokdroop --run-name "..."
 
 import argparse
 import re
@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from hokdroop import monitor
+from hokdroop import model, monitor
 from hokdroop.record import RecordError, load, word
 
 VDD = 1.8
@@ -200,32 +200,48 @@ def thresholds_against_vcmp(rails, thresholds, path, title, caption):
     save(drawing, path)
 
 
+def sine_histogram(params, path, caption):
+    calibration = model.calibrate(params)
+    sine = model.sine_test(params, calibration, length=65536, rng=np.random.default_rng(model.SEED))
+    drawing = figure(caption)
+    axis = drawing.add_subplot()
+    axis.bar(range(len(sine.counts)), sine.counts, color="tab:blue")
+    edges = np.concatenate(([-np.inf], monitor.RAIL_LOW + monitor.LSB * np.arange(1, 16), [np.inf]))
+    phase = np.arcsin(np.clip((edges - model.SINE_CENTRE) / model.SINE_AMPLITUDE, -1, 1))
+    ideal = np.diff(phase) / np.pi * np.sum(sine.counts)
+    axis.step(range(16), ideal, where="mid", color="tab:orange", label="ideal quantiser")
+    axis.set_xlabel("code")
+    axis.set_ylabel("conversions")
+    axis.set_title(f"Model: 10 MHz full-scale sine, 65536 conversions, ENOB {sine.enob:.2f}", fontsize=9)
+    axis.legend(fontsize=8)
+    save(drawing, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the datasheet's plots from a run of the monitor configuration")
     parser.add_argument("run", help="the configuration's signoff folder, e.g. build/signoff/hokdroop")
     parser.add_argument("--run-name", required=True, help="how the captions name the run")
     parser.add_argument("--view", default="array extracted, other blocks schematic")
     parser.add_argument("--out", default="doc")
-    parser.add_argument("--sweep", action="append", default=[],
-                        help="a model bench sweep file; the plot is named after the file")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     caption = f"{arguments.run_name}; {arguments.view}"
 
     try:
-        for sweep in arguments.sweep:
-            rails, thresholds = read_sweep(sweep)
-            name = Path(sweep).stem
-            thresholds_against_vcmp(rails, thresholds, out / f"thresholds_{name}.png",
-                                    f"Thresholds against vcmp, {name}", f"{caption}; sweep {name}")
-
+        sweep = Path(arguments.run) / "spec/model/tt/model_sweeps.txt"
+        rails, thresholds = read_sweep(sweep)
+        params = model.load(sweep)
         run = monitor_run(arguments.run)
         _, rails, codes = monitor.ramp_window(run)
         levels, _ = monitor.transitions(codes, rails)
         samples = sample_thresholds(arguments.run)
-    except RecordError as error:
+    except (RecordError, model.ModelError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
+
+    thresholds_against_vcmp(rails, thresholds, out / "thresholds.png", "Thresholds against vcmp at tt",
+                            f"model testbench sweeps at tt; {caption}")
+    sine_histogram(params, out / "histogram.png", f"model from the sweeps of the model testbench at tt; {caption}")
 
     ramp = f"monitor testbench ramp at tt; {caption}"
     transfer(rails, codes, out / "transfer.png", ramp)

@@ -1,9 +1,21 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from hokdroop import monitor
 from hokdroop.record import RecordError, load
 from tests.synthetic import PERIOD, STEP, VDD, write
+
+ESTIMATE_CASE = Path(__file__).parent / "cases" / "logic_estimate.txt"
+
+
+@pytest.fixture(scope="module", autouse=True)
+def known_estimate():
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(monitor, "LOGIC_ESTIMATE", ESTIMATE_CASE)
+        yield
+
 
 # the deck's timeline, in clock periods
 ENABLE_ON = 3 * PERIOD
@@ -124,8 +136,10 @@ def test_ideal_run(ideal):
     assert result["missing_transitions"] == 0
     assert result["ramp_step_mv"] == pytest.approx(2.24, abs=0.01)
     assert result["ripple_mv"] == pytest.approx(2.0, abs=0.05)
-    assert result["power_mw"] == pytest.approx(CONVERTING_MA * VDD, rel=1e-3)
-    assert result["sleep_ua"] == pytest.approx(SLEEP_UA, rel=1e-3)
+    assert result["power_analog_mw"] == pytest.approx(CONVERTING_MA * VDD, rel=1e-3)
+    assert result["sleep_analog_ua"] == pytest.approx(SLEEP_UA, rel=1e-3)
+    assert result["power_mw"] == pytest.approx(CONVERTING_MA * VDD + 0.006, rel=1e-3)
+    assert result["sleep_ua"] == pytest.approx(SLEEP_UA + 0.002, rel=1e-3)
     assert result["vcmp_shift_mv"] == pytest.approx(0, abs=0.01)
 
 
@@ -224,11 +238,11 @@ def test_vcmp_shift_has_its_sign(shift):
 
 
 def test_sleep_current_leaves_out_the_discharge():
-    assert figures(record(sleep_ua=1.5))["sleep_ua"] == pytest.approx(1.5, rel=1e-3)
+    assert figures(record(sleep_ua=1.5))["sleep_analog_ua"] == pytest.approx(1.5, rel=1e-3)
 
 
 def test_sleep_current_takes_whole_clock_cycles():
-    assert figures(record(clock_ua=0.04))["sleep_ua"] == pytest.approx(SLEEP_UA + 0.04, abs=1e-3)
+    assert figures(record(clock_ua=0.04))["sleep_analog_ua"] == pytest.approx(SLEEP_UA + 0.04, abs=1e-3)
 
 
 def test_short_power_down_fails():
@@ -279,3 +293,13 @@ def test_main_leaves_out_the_figures_of_a_missing_part(tmp_path, monkeypatch, ca
     assert "code_errors = 0" in output.out
     assert "inl_max_lsb" not in output.out
     assert "no ramp" in output.err
+
+
+def test_estimate_is_read_strictly(tmp_path):
+    assert monitor.logic_estimate() == {"power_valid_uw": 6.0, "leakage_ua": 0.002}
+    garbled = tmp_path / "estimate.txt"
+    garbled.write_text("power_valid_uw = 6.0\nleakage_ua 0.002\n")
+    with pytest.raises(RecordError):
+        monitor.logic_estimate(garbled)
+    with pytest.raises(RecordError):
+        monitor.logic_estimate(tmp_path / "absent.txt")
