@@ -260,14 +260,15 @@ Model rail taken from a DC operating point
    in the transistor ramp sat 12 mV higher at code 13 and every transition read 0.36 to 0.63 LSB above
    the model (0.47 LSB RMS at tt, against 0.25). The rail now comes from a clocked run of the
    regulator on a resistor that draws the array's mean current while converting at mid-scale, which
-   took the same comparison to 0.31 LSB RMS.
+   took the same comparison, at the same trims, to 0.31 LSB RMS.
 
 Comparators captured before they had decided
    The thresholds come from DC sweeps, but a comparator is captured 3.55 ns after x is released, so x
    must pass its DC trip point by the overdrive that decides in that time, 3.4 to 4.7 mV at x at tt
    for comparators 8, 1 and 15. The model bench finds it by bisection on a stepped x for those three
-   comparators and adds it, interpolated, to every threshold, which took the comparison at the same
-   trims to 0.09 LSB RMS.
+   comparators and adds it, interpolated, to every threshold. On the model's own trims at tt (ratio
+   28, rail 12, span 1) the transistor ramp then read 0.10 LSB RMS from the model, 0.18 LSB at worst
+   (signoff sim of the model testbench at tt).
 
 Benches
 -------
