@@ -51,7 +51,9 @@ Regulator
 Logic
    Kit cells gate the clock with ``enable`` in a plain AND gate, generate the reset pulse and the switch
    drives, capture the comparators on the rising edge and encode them with single-bubble suppression.
-   The calibration is SystemVerilog, run in ngspice through d_cosim.
+   The calibration is SystemVerilog, run in ngspice through d_cosim. Through the stock OpenROAD flow on
+   sky130hd it becomes 1156 cells, routed with no violation, with 0.40 ns of setup slack at the slow
+   Liberty corner and 0.15 ns at the fast one under a 5% derate (doc/flow.rst).
 
 Ports
 -----
@@ -156,7 +158,7 @@ downward move), both searches run again and a second move sets the rail alone. A
 reference on 14 units plus the half-step capacitor, against comparator 8, sets the ratio trim.
 ``valid`` rises with the first code converted on the final trims, and the calibration clock stops.
 
-.. list-table:: Calibration at tt, times from the rising edge of ``enable``
+.. list-table:: Calibration at tt, times from the rising edge of ``enable``, from the trim outputs
    :header-rows: 1
 
    * - Step
@@ -169,19 +171,16 @@ reference on 14 units plus the half-step capacitor, against comparator 8, sets t
      - 344 ns
      - ratio 21
    * - first move, span and rail
-     - 456 ns
+     - 464 ns
      - rail 10, span 1
    * - end-point searches after the settling wait
-     - 600 ns
+     - 608 ns
      - ratio 29
-   * - second move, rail alone
-     - 712 ns
-     - rail 10
-   * - mid-scale search
-     - 728 ns
+   * - second move (rail alone, no change here), then the mid-scale search
+     - 744 ns
      - ratio 30
    * - ``valid`` rises
-     - 836 ns
+     - 852 ns
      -
 
 The wake time and the final trims depend on the corner.
@@ -196,31 +195,31 @@ The wake time and the final trims depend on the corner.
      - Span code
      - ``vcmp`` shift across ``valid``
    * - tt
-     - 836 ns
+     - 852 ns
      - 30
      - 10
      - 1
      - 2.0 mV
    * - ss
-     - 933 ns
+     - 949 ns
      - 26
      - 20
      - 0
      - 0.6 mV
    * - ff
-     - 988 ns
+     - 1004 ns
      - 21
      - 7
      - 3
-     - 3.8 mV
+     - 3.9 mV
    * - sf
-     - 900 ns
+     - 916 ns
      - 41
      - 14
      - 1
      - 0.2 mV
    * - fs
-     - 924 ns
+     - 940 ns
      - 7
      - 21
      - 2
@@ -231,6 +230,97 @@ calibration with ``valid`` low. A second move clamped at rail code 0 or 31, or a
 end-point error exceeds one span step, is a failed calibration. ``valid`` then stays low, the
 calibration clock stops and the trims hold where it stopped until ``enable`` falls.
 
+Behavioural model
+-----------------
+
+``hokdroop/model.py`` follows the conversion and the calibration at the level of comparator
+decisions. Its parameters come from block runs that the model testbench (``hokdroop/model_bench.py``
+and the decks in ``benches/model/``) makes at each corner on the netlists that signoff supplies, with
+the comparator array extracted and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - trip point at ``x`` of each comparator at each span code, at a comparator rail of 1.30 and
+       1.50 V, and its sensitivity to the rail
+     - DC sweeps of ``x`` on the array
+   * - ``x`` in conversion at a 1.40 and 1.96 V rail, and in calibration for the three reference
+       selections, at ratio trims 0, 32 and 63
+     - transient of the phases, divider and array, one cycle a state
+   * - comparator rail at rail codes 0 and 31
+     - clocked regulator on a resistor that draws the array's mean current while converting at
+       mid-scale
+   * - overdrive that comparators 1, 8 and 15 need to be captured 3.55 ns after ``x`` is released
+     - bisection on a stepped ``x``
+   * - threshold sigma
+     - DC sweeps at eight fixed seeds, at tt only
+   * - kT/C of ``x`` and comparator 8's input noise
+     - .noise, an estimate
+
+Between the measured trims ``x`` follows (p + q t) / (1 + c t) in the ratio trim t, since the trim
+bank adds capacitance to a fixed total. The overdrive is interpolated linearly between comparators 1,
+8 and 15. The model's calibration reads its constants from the RTL, and a unit test compares its
+trims with those of the RTL in Icarus for the same decisions. The rail's load regulation and the
+logic's settling waits are not modelled. The noise figures are estimates from .noise, because
+ngspice has no periodic noise analysis.
+
+.. list-table:: Model figures at each corner, from the model testbench (model view)
+   :header-rows: 1
+
+   * - Corner
+     - Trims (ratio, rail, span)
+     - DNL
+     - INL
+     - Calibration residual
+     - ENOB, 10 MHz sine
+     - kT/C, comparator noise at ``x``
+   * - tt
+     - 28, 12, 1
+     - 0.07 LSB
+     - 0.29 LSB
+     - 0.15 LSB
+     - 3.88
+     - 12.5 uV, 34 uV
+   * - ss
+     - 26, 21, 0
+     - 0.17 LSB
+     - 0.42 LSB
+     - 0.08 LSB
+     - 3.81
+     - 11.2 uV, 27 uV
+   * - ff
+     - 16, 12, 3
+     - 0.29 LSB
+     - 0.56 LSB
+     - 0.36 LSB
+     - 3.78
+     - 14.7 uV, 53 uV
+   * - sf
+     - 38, 17, 1
+     - 0.09 LSB
+     - 0.15 LSB
+     - 0.04 LSB
+     - 3.93
+     - 12.5 uV, 32 uV
+   * - fs
+     - 20, 6, 1
+     - 0.15 LSB
+     - 0.55 LSB
+     - 0.28 LSB
+     - 3.74
+     - 12.5 uV, 40 uV
+
+The calibration residual is the larger of the mid-scale error and the span error after calibration.
+Over 30 fixed-seed mismatch samples at tt, drawn from the measured sigma, the model's worst DNL is
+0.49 LSB, its worst INL 0.57 LSB, and every sample calibrates. At tt the testbench also runs the
+analog blocks on the model's trims over a ramp of 4.4 mV a conversion, and the 15 transition levels
+lie 0.10 LSB RMS and 0.18 LSB at worst from the model's (``model_agreement``). The model's trims are
+not those that the logic chooses on transistors in the monitor testbench at every corner (see the
+wake-up table), because the model leaves out the rail's load regulation and settling. ``make
+linearity`` runs the long records and writes doc/linearity.rst.
+
 Power-down
 ----------
 
@@ -238,9 +328,10 @@ When ``enable`` is low the clock is gated at its first cell and the logic is hel
 device's gate is pulled to ``vdda``, the bias, reference hold switch and tap string carry no current,
 and an NMOS holds ``vcmp`` at ground so that the comparator outputs do not float. ``vcmp`` takes about
 280 ns to discharge after ``enable`` falls, and the supply current settles after that. The power-down
-current is 0.018 uA at tt and 27 C with the clock running, without the calibration logic's own
-leakage, because d_cosim draws no supply current. Every enable starts a full calibration, and the
-trims are not kept across power-down.
+current is 0.020 uA at tt and 27 C with the clock running: 0.018 uA measured on the analog blocks and
+kit cells, and 0.0020 uA of the calibration logic's leakage, which is the flow's estimate because
+d_cosim draws no supply current. Every enable starts a full calibration, and the trims are not kept
+across power-down.
 
 Integration
 -----------
@@ -257,7 +348,8 @@ Reference
 
 Analog supply
    ``vdda`` is fed through 0.2 ohm onto 270 pF of on-chip MIM decoupling (150 units of cap_mim_m3_1,
-   30 by 30 um) beside the block. The analog supply power at 125 MS/s is 2.42 mW at tt.
+   30 by 30 um) beside the block. The analog supply power at 125 MS/s is 2.42 mW at tt, 2.43 mW with
+   the logic's estimate.
 
 Monitored rail
    ``vrail`` is driven through 5 ohm. The rail supplies the plate charge of 10 units each cycle, about
@@ -286,9 +378,13 @@ Specification
 
 .. include:: rows.rst
 
-The calibration logic's own supply current is not included in ``power`` and ``sleep_current``, because
-d_cosim draws none. At 200 MS/s the calibration at tt lands on ratio trim 21 and reads 4 code centres
-more than a code off, with an INL of 1.58 LSB. That run serves only the step row.
+The calibration logic draws no supply current in d_cosim, so ``power`` and ``sleep_current`` add the
+flow's estimate for the logic at tt (5.8 uW after ``valid`` and 0.0020 uA of leakage), and the monitor
+testbench prints both parts (``power_analog_mw``, ``power_logic_estimate_mw``, ``sleep_analog_ua``,
+``sleep_logic_estimate_ua``). The estimate was made at tt and is added unchanged at the other corners.
+In calibration the logic draws about 1.0 mW (estimate), for about 850 ns after each enable. At
+200 MS/s the calibration at tt lands on ratio trim 22 and rail trim 11, and the INL reaches 1.42 LSB.
+That run serves only the step row.
 
 Plots
 -----
@@ -296,7 +392,7 @@ Plots
 .. figure:: transfer.png
 
    Transfer after calibration, from the ramp of 2.24 mV a conversion in the monitor testbench at tt.
-   Clean-clone run of ``.ci/run`` at commit f50b558, comparator array extracted, other blocks
+   Clean-clone run of ``.ci/run`` at commit 05d528c, comparator array extracted, other blocks
    schematic.
 
 .. figure:: inl.png
@@ -315,17 +411,27 @@ Plots
    Comparator rail, trim words, ``enable`` and ``valid`` after the rising edge of ``enable`` in the
    monitor testbench at tt. Same run and view.
 
-``scripts/plots.py`` draws every plot from a run's signoff folder, and with ``--sweep`` also draws
-the thresholds against ``vcmp`` at each span code from a sweep file of the model testbench.
+.. figure:: thresholds.png
+
+   Trip points at ``x`` of the 15 comparators against the comparator rail at each span code, from the
+   DC sweeps of the model testbench at tt. Same run, comparator array extracted.
+
+.. figure:: histogram.png
+
+   Code histogram of the model for a full-scale 10 MHz sine, 65,536 conversions with the noise
+   estimates, against an ideal quantiser. Model view, with parameters from the model testbench at tt
+   in the same run.
+
+``scripts/plots.py`` draws every plot from a run's signoff folder (``make datasheet``).
 
 Limits of this cut
 ------------------
 
-The comparator rail ripple exceeds 3.5 mV at ff and fs (4.08 and 4.64 mV), where calibration chooses
+The comparator rail ripple exceeds 3.5 mV at ff and fs (4.07 and 4.64 mV), where calibration chooses
 span codes 3 and 2 and the change in the array's load after the largest moves of ``x`` discharges the
 rail before the regulator answers. The rail moves with the array's load by up to 8 mV between code 0
 and code 15 at ss, through the regulator's output resistance of 25 to 90 ohm. At ss the array decides
 in 3.2 to 3.6 ns against 3 ns on the schematic, and the extracted array is 0.54 ns slower at tt. The
-plate's settling margin at ss is 0.61 ns. The calibration logic's own leakage and power are not in the
-supply figures until its flow is run. Only the comparator array is drawn. These items stand in
-``signoff/pending``.
+plate's settling margin at ss is 0.61 ns. The model's calibration lands on other trims than the logic
+on transistors at tt, ff and fs, because it leaves out the rail's load regulation. Only the comparator
+array is drawn. These items stand in ``signoff/pending``.

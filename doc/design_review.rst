@@ -94,7 +94,9 @@ Plan review
      - d_cosim draws no supply current, so the logic's power is not measured.
      - moderate
      - The calibration clock stops after valid; the logic's own power comes from the flow's estimate.
-     - Open: the flow is not built.
+     - flow bench: 5.8 uW after valid and 0.0020 uA of leakage at tt (OpenSTA on the routed logic, an
+       estimate), which the monitor's ``power`` and ``sleep_current`` figures add
+       (``power_logic_estimate_mw``, ``sleep_logic_estimate_ua``). Met.
    * - R14
      - A 5T OTA with output-pole dominance runs at low gain.
      - moderate
@@ -104,7 +106,8 @@ Plan review
      - About 17 whole-circuit runs may exceed the CI time.
      - moderate
      - Short stimuli, few saved nodes, KLU and an XSPICE truncation tolerance of 7.
-     - CI wall time in the README: a whole sign-off run takes 48 minutes on 8 cores. Open against the 30-minute aim.
+     - CI wall time in the README: the clean-clone run at commit 05d528c took 113 minutes and 653 CPU
+       minutes on 8 cores. Open against the 30-minute aim, listed (``ci_time``).
 
 Second reading of the plan
 --------------------------
@@ -248,8 +251,9 @@ are R16 (case 1) and the rows above (cases 2 and 3).
      - moderate
      - Sink and settle counts follow the move's size and direction; the secant step is worked out in
        the search's last cycle.
-     - logic bench: at most 133 cycles from enable against 135; monitor bench in the clean-clone CI run 836 to
-       988 ns over the five corners against 1.2 us. Met.
+     - logic bench: at most 135 cycles from enable against 135 after the rail move took a registered
+       cycle more a round; monitor bench in the clean-clone CI run at commit 05d528c 852 to 1004 ns over
+       the five corners against 1.2 us. Met.
    * - R23
      - The full-scale step takes 3.65 cycles at fs.
      - moderate

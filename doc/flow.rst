@@ -50,8 +50,9 @@ late, on cells and nets.
 Figures
 -------
 
-The figures below come from ``make flow``. Slack, power and leakage are OpenSTA estimates on the
-flow's single extraction corner, which is neither the maximum nor the minimum RC corner.
+The figures below come from the flow bench (``make -s flow``) of the clean-clone run of ``.ci/run``
+at commit 05d528c. Slack, power and leakage are OpenSTA estimates on the flow's single extraction
+corner, which is neither the maximum nor the minimum RC corner.
 
 .. list-table::
    :header-rows: 1

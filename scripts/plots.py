@@ -229,7 +229,7 @@ def main(argv=None):
 
     try:
         sweep = Path(arguments.run) / "spec/model/tt/model_sweeps.txt"
-        rails, thresholds = read_sweep(sweep)
+        vcmp_levels, thresholds = read_sweep(sweep)
         params = model.load(sweep)
         run = monitor_run(arguments.run)
         _, rails, codes = monitor.ramp_window(run)
@@ -239,7 +239,7 @@ def main(argv=None):
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
-    thresholds_against_vcmp(rails, thresholds, out / "thresholds.png", "Thresholds against vcmp at tt",
+    thresholds_against_vcmp(vcmp_levels, thresholds, out / "thresholds.png", "Thresholds against vcmp at tt",
                             f"model testbench sweeps at tt; {caption}")
     sine_histogram(params, out / "histogram.png", f"model from the sweeps of the model testbench at tt; {caption}")
 
