@@ -30,28 +30,16 @@ def last_count(pattern, path):
     return counts[-1]
 
 
-# An empty report means a clean route, so each count must agree with the router's log.
-def drc_count(report, log):
+# An empty report means a clean route, so each count must agree with the tool's log.
+def listed_count(report, start, log, pattern, what):
     count = 0
     for line in open(report):
-        if line.startswith("violation type:"):
+        if line.startswith(start):
             count += 1
         elif line.strip() and not line[0].isspace():
             fail(f"unread line in {report}: {line.strip()!r}")
-    if count != last_count(VIOLATIONS, log):
-        fail(f"{report} lists {count} violations, the router's log another number")
-    return count
-
-
-def antenna_count(report, log):
-    count = 0
-    for line in open(report):
-        if line.startswith("Net:"):
-            count += 1
-        elif line.strip() and not line[0].isspace():
-            fail(f"unread line in {report}: {line.strip()!r}")
-    if count != last_count(NET_ANTENNAS, log):
-        fail(f"{report} lists {count} nets, the antenna check's log another number")
+    if count != last_count(pattern, log):
+        fail(f"{report} lists {count} {what}, the log another number")
     return count
 
 
@@ -66,7 +54,9 @@ def main():
 
     print(f"setup_slack_ns = {min(figures['setup_slack_ns']):.3f}")
     print(f"hold_slack_ns = {min(figures['hold_slack_ns']):.3f}")
-    print(f"route_violations = {drc_count(drc_report, route_log) + antenna_count(antenna_report, route_log)}")
+    violations = listed_count(drc_report, "violation type:", route_log, VIOLATIONS, "violations")
+    antennas = listed_count(antenna_report, "Net:", route_log, NET_ANTENNAS, "nets")
+    print(f"route_violations = {violations + antennas}")
     print(f"power_calibration_uw = {figures['power_calibration_uw'][0]:.1f}")
     print(f"power_valid_uw = {figures['power_valid_uw'][0]:.3f}")
     print(f"leakage_ua = {figures['leakage_ua'][0]:.4f}")

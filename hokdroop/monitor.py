@@ -280,9 +280,6 @@ def ramp(run):
     # analog supply power over the ramp, whole cycles
     supply = -average(run.time, run.record["i(vdda)"], instants[0], instants[-1])
     result["power_analog_mw"] = 1e3 * supply * run.vdd
-    estimate = logic_estimate()
-    result["power_logic_estimate_mw"] = 1e-3 * estimate["power_valid_uw"]
-    result["power_mw"] = result["power_analog_mw"] + result["power_logic_estimate_mw"]
     return result
 
 
@@ -311,9 +308,7 @@ def sleep(run):
     edges = edges[edges > run.enable_off + SLEEP_SETTLE]
     if len(edges) < 2 or edges[-1] - edges[0] < SLEEP_WINDOW_MIN:
         raise RecordError(f"power-down lasts {(run.time[-1] - run.enable_off) * 1e9:.0f} ns, too short to settle")
-    analog = -1e6 * average(run.time, run.record["i(vdda)"], edges[0], edges[-1])
-    leakage = logic_estimate()["leakage_ua"]
-    return {"sleep_analog_ua": analog, "sleep_logic_estimate_ua": leakage, "sleep_ua": analog + leakage}
+    return {"sleep_analog_ua": -1e6 * average(run.time, run.record["i(vdda)"], edges[0], edges[-1])}
 
 
 def figures(record, vdd, period):
@@ -324,6 +319,19 @@ def figures(record, vdd, period):
             result.update(part(run))
         except RecordError as error:
             errors.append(f"{part.__name__}: {error}")
+
+    # a missing estimate leaves out only the two supply figures that include it
+    try:
+        estimate = logic_estimate()
+    except RecordError as error:
+        errors.append(f"logic estimate: {error}")
+        return result, errors
+    if "power_analog_mw" in result:
+        result["power_logic_estimate_mw"] = 1e-3 * estimate["power_valid_uw"]
+        result["power_mw"] = result["power_analog_mw"] + result["power_logic_estimate_mw"]
+    if "sleep_analog_ua" in result:
+        result["sleep_logic_estimate_ua"] = estimate["leakage_ua"]
+        result["sleep_ua"] = result["sleep_analog_ua"] + estimate["leakage_ua"]
     return result, errors
 
 
