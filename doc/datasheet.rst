@@ -53,7 +53,8 @@ Logic
    drives, capture the comparators on the rising edge and encode them with single-bubble suppression.
    The calibration is SystemVerilog, run in ngspice through d_cosim. Through the stock OpenROAD flow on
    sky130hd it becomes 1156 cells, routed with no violation, with 0.40 ns of setup slack at the slow
-   Liberty corner and 0.15 ns at the fast one under a 5% derate (doc/flow.rst).
+   Liberty corner and 0.15 ns at the fast one under a 5% derate (flow bench of the clean-clone run of
+   ``.ci/run`` at commit 05d528c, OpenSTA on the routed logic, doc/flow.rst).
 
 Ports
 -----
@@ -266,7 +267,7 @@ trims with those of the RTL in Icarus for the same decisions. The rail's load re
 logic's settling waits are not modelled. The noise figures are estimates from .noise, because
 ngspice has no periodic noise analysis.
 
-.. list-table:: Model figures at each corner, from the model testbench (model view)
+.. list-table:: Model figures at each corner, from the model testbench in the clean-clone run of ``.ci/run`` at commit 05d528c (model view)
    :header-rows: 1
 
    * - Corner

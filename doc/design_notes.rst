@@ -268,10 +268,20 @@ Comparators captured before they had decided
    for comparators 8, 1 and 15. The model bench finds it by bisection on a stepped x for those three
    comparators and adds it, interpolated, to every threshold. On the model's own trims at tt (ratio
    28, rail 12, span 1) the transistor ramp then read 0.10 LSB RMS from the model, 0.18 LSB at worst
-   (signoff sim of the model testbench at tt).
+   (signoff sim of the model testbench at tt). The divider deck holds each state for one cycle; with
+   two cycles a state ``x`` differed by up to 1 mV (0.07 LSB) in some states at tt, which the model
+   keeps as an error.
 
 Benches
 -------
+
+Command runs without the kit's start-up file
+   The model testbench runs ngspice itself, and its first divider deck stopped on the native
+   nfet_03v3_nvt ("could not find a valid modelname"), because signoff writes its .spiceinit only
+   for its own decks and the binning of the kit's devices needs ``ngbehavior=hsa``. The testbench now
+   writes the kit's spinit into each run folder and points ngspice at it. It also copies the standard
+   cells that its decks name from the kit, since a command is handed only the project's cells.
+
 
 Mismatch samples solved every DC point from scratch
    In HSPICE compatibility, which the sign-off sets, ngspice solves every DC sweep point from a fresh

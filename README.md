@@ -78,15 +78,15 @@ d_cosim, so the power and power-down figures add the routed logic's estimate fro
 after `valid` and 0.0020 uA of leakage at tt, `flow/logic_estimate.txt`).
 
 The behavioural model (`hokdroop/model.py`) takes its parameters from block runs of the model testbench
-at each corner and runs the same calibration as the RTL. At tt the testbench also runs the analog blocks
-on the model's trims over a slow ramp, and the 15 transition levels lie 0.10 LSB RMS from the model's
-(`model_agreement`); the model's ENOB for a full-scale 10 MHz sine is 3.74 to 3.93 bits over the
-corners. The calibration logic goes through the stock OpenROAD flow on sky130hd by `make flow`:
-1156 cells, no routing violation, setup slack 0.15 ns and hold slack 0.16 ns at worst over the slow
-and fast Liberty corners with a 5% derate (doc/flow.rst). Four planted faults, a patch each in
-`tests/faults/`, must each fail their row: swapped regulator inputs, an `x` bus cut short in the
-array's layout, a search decision taken the wrong way round in the RTL, and a mistyped comparator
-width that the model's short testbench must see.
+at each corner and runs the same calibration as the RTL. In the same CI run, at tt, the testbench also
+runs the analog blocks on the model's trims over a slow ramp, and the 15 transition levels lie 0.10 LSB
+RMS from the model's (`model_agreement`); the model's ENOB for a full-scale 10 MHz sine is 3.74 to 3.93
+bits over the corners. The calibration logic goes through the stock OpenROAD flow on sky130hd by `make
+flow`: 1156 cells, no routing violation, setup slack 0.15 ns and hold slack 0.16 ns at worst over the
+slow and fast Liberty corners with a 5% derate (doc/flow.rst). Four planted faults, a patch each in
+`tests/faults/`, must each fail their row: swapped regulator inputs, an `x` bus cut short in the array's
+layout, a search decision taken the wrong way round in the RTL, and a mistyped comparator width that the
+model's short testbench must see.
 
 ## Running it
 
