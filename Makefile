@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := xschem --rcfile cells/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlists layout cosim venv monitor test datasheet clean
+.PHONY: all netlists layout extract cosim venv monitor test datasheet clean
 
 all: netlists cosim
 
@@ -25,7 +25,7 @@ test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 # the benches' post scripts run the first python3 on PATH
-monitor: all layout venv
+monitor: all extract venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/hokdroop.toml monitor --corner tt
 
 # results tables and plots from a finished run, for example
@@ -54,6 +54,15 @@ build/gds/cmp_array.gds: layout/cmp_array.tcl scripts/cmp_array_sizes.txt
 	@rm -f $@
 	$(MAGIC) layout/cmp_array.tcl < /dev/null > build/gds/cmp_array.log 2>&1 || { cat build/gds/cmp_array.log; exit 1; }
 	@test -s $@
+
+# Magic's netlist of the array with each device's parallel fingers merged, which the configurations
+# simulate in place of one device a finger
+extract: build/merged/cmp_array.spice
+
+build/merged/cmp_array.spice: build/gds/cmp_array.gds build/xschem/cmp_array.spice scripts/merge_fingers.py
+	@rm -f $@ build/extracted/cmp_array.spice
+	signoff extract -D merged= signoff/cmp_array.toml cmp_array --out build/extract
+	python3 scripts/merge_fingers.py build/extracted/cmp_array.spice -o $@
 
 clean:
 	rm -rf build
