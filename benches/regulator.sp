@@ -1,16 +1,10 @@
-* comparator-rail regulator testbench
+* comparator-rail regulator testbench: loop gain and start-up
 
 .include $ROOT/spice/regulator.spice
 
 .param period={1/fclk}
-.param move=384n
-
-* sink cycles for the move from code 16 to 8
-.param sink_cycles=7
 .csparam supply_volts={vdd}
-.csparam clock_period={1/fclk}
 .csparam half_supply={vdd/2}
-.csparam sink_count={sink_cycles}
 
 * A start-up counts only when the rail settles within three trim codes (38.7 mV) of its code's design
 * value, the margin that calibration keeps at each end of the trim for the static error of the
@@ -30,20 +24,18 @@ rreference reference_source vref 20
 * The hold switch and x follow the product's phases at tt: the plate grounds and the hold switch
 * close 1.0 to 2.2 ns after each rising edge, x sits at ground from 0.6 to 2.5 ns and at its level
 * for the rest of the cycle.
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
-xclock clock_source 0 0 vdda vdda clock sky130_fd_sc_hd__buf_2
-venable enable_source 0 dc {vdd} pwl(0 0 20n 0 20.1n {vdd} 720n {vdd} 720.1n 0)
+venable enable_source 0 dc {vdd} pwl(0 0 20n 0 20.1n {vdd} 1u {vdd})
 xenable enable_source 0 0 vdda vdda en sky130_fd_sc_hd__buf_2
 vhold hold_source 0 dc {vdd} pulse(0 {vdd} 0.95n 100p 100p 1.1n {period})
 xhold hold_source 0 0 vdda vdda ph sky130_fd_sc_hd__buf_2
 xdummy hold_source 0 0 vdda vdda ps sky130_fd_sc_hd__buf_2
-vsink sink_source 0 dc 0 pwl(0 0 {move+0.2n} 0 {move+0.3n} {vdd} {move+sink_cycles*period+0.2n} {vdd} {move+sink_cycles*period+0.3n} 0)
+vsink sink_source 0 0
 xsink sink_source 0 0 vdda vdda sink sky130_fd_sc_hd__buf_2
-vr0 r0_source 0 dc 0 pwl(0 0 1u 0)
-vr1 r1_source 0 dc 0 pwl(0 0 1u 0)
-vr2 r2_source 0 dc 0 pwl(0 0 1u 0)
-vr3 r3_source 0 dc 0 pwl(0 0 {move+0.2n} 0 {move+0.3n} {vdd} 1u {vdd})
-vr4 r4_source 0 dc 0 pwl(0 {vdd} {move+0.2n} {vdd} {move+0.3n} 0 1u 0)
+vr0 r0_source 0 0
+vr1 r1_source 0 0
+vr2 r2_source 0 0
+vr3 r3_source 0 0
+vr4 r4_source 0 0
 xr0 r0_source 0 0 vdda vdda r0 sky130_fd_sc_hd__buf_2
 xr1 r1_source 0 0 vdda vdda r1 sky130_fd_sc_hd__buf_2
 xr2 r2_source 0 0 vdda vdda r2 sky130_fd_sc_hd__buf_2
@@ -70,41 +62,28 @@ xspan1_b span_low 0 0 vdda vdda span1_b sky130_fd_sc_hd__inv_1
 xarray vcmp array_ground x span0 span1 span0_b span1_b c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 cmp_array
 varray array_ground 0 0
 
-* capture flip-flops
-xcapture1 clock c1 0 0 vdda vdda q1 sky130_fd_sc_hd__dfxtp_1
-xcapture2 clock c2 0 0 vdda vdda q2 sky130_fd_sc_hd__dfxtp_1
-xcapture3 clock c3 0 0 vdda vdda q3 sky130_fd_sc_hd__dfxtp_1
-xcapture4 clock c4 0 0 vdda vdda q4 sky130_fd_sc_hd__dfxtp_1
-xcapture5 clock c5 0 0 vdda vdda q5 sky130_fd_sc_hd__dfxtp_1
-xcapture6 clock c6 0 0 vdda vdda q6 sky130_fd_sc_hd__dfxtp_1
-xcapture7 clock c7 0 0 vdda vdda q7 sky130_fd_sc_hd__dfxtp_1
-xcapture8 clock c8 0 0 vdda vdda q8 sky130_fd_sc_hd__dfxtp_1
-xcapture9 clock c9 0 0 vdda vdda q9 sky130_fd_sc_hd__dfxtp_1
-xcapture10 clock c10 0 0 vdda vdda q10 sky130_fd_sc_hd__dfxtp_1
-xcapture11 clock c11 0 0 vdda vdda q11 sky130_fd_sc_hd__dfxtp_1
-xcapture12 clock c12 0 0 vdda vdda q12 sky130_fd_sc_hd__dfxtp_1
-xcapture13 clock c13 0 0 vdda vdda q13 sky130_fd_sc_hd__dfxtp_1
-xcapture14 clock c14 0 0 vdda vdda q14 sky130_fd_sc_hd__dfxtp_1
-xcapture15 clock c15 0 0 vdda vdda q15 sky130_fd_sc_hd__dfxtp_1
+* Capture flip-flop inputs as their Liberty pin capacitance (1.68 fF at tt). The flip-flops run
+* from vdda and load the rail only through the array's outputs.
+c1_capture c1 0 1.7f
+c2_capture c2 0 1.7f
+c3_capture c3 0 1.7f
+c4_capture c4 0 1.7f
+c5_capture c5 0 1.7f
+c6_capture c6 0 1.7f
+c7_capture c7 0 1.7f
+c8_capture c8 0 1.7f
+c9_capture c9 0 1.7f
+c10_capture c10 0 1.7f
+c11_capture c11 0 1.7f
+c12_capture c12 0 1.7f
+c13_capture c13 0 1.7f
+c14_capture c14 0 1.7f
+c15_capture c15 0 1.7f
 
 .control
 set num_threads=1
 
-* rail noise estimate at code 16
-let bit = supply_volts
-alter vr4 dc = $&bit
-alter vr0 dc = 0
-alter vr1 dc = 0
-alter vr2 dc = 0
-alter vr3 dc = 0
-alter vx dc = 0.67
-alter vreference ac = 1
-noise v(vcmp) vreference dec 10 1k 100meg
-let rail_noise_uv = onoise_total*1e6
-echo "rail_noise_uv = $&rail_noise_uv"
-alter vreference ac = 0
-
-save v(vcmp) v(tap) i(vloop) i(vsupply) i(varray) v(en) v(sink)
+save v(vcmp) v(tap) i(vloop) v(en)
 
 * loop gain by Tian's method
 set worst = 180
@@ -162,102 +141,29 @@ echo "phase_margin_deg = $worst"
 alter @vloop[acmag] = 0
 alter @iloop[acmag] = 0
 
-* The sink current is taken as the extra supply current while the loop holds the rail at code 16.
-let bit = supply_volts
-alter vr4 dc = $&bit
-alter vr0 dc = 0
-alter vr1 dc = 0
-alter vr2 dc = 0
-alter vr3 dc = 0
-alter vx dc = 0
-op
-let idle = -i(vsupply)
-set idle = "$&idle"
-alter vsink dc = $&bit
-op
-let sink_ma = (-i(vsupply) - $idle)*1e3
-echo "sink_ma = $&sink_ma"
-alter vsink dc = 0
-
-* start-up, move to code 8, power-down
-tran 100p 1000n
-meas tran enable_rise when v(en)=$&half_supply rise=1
-meas tran final16 avg v(vcmp) from=344n to=384n
-let distance = abs(v(vcmp) - final16)
-* a rail that never comes within 3.5 mV of its final value leaves entered16 at -1
-let entered16 = -1
-meas tran entered16 when distance=3.5m cross=last from=20n to=384n
-let startup16 = (entered16 - enable_rise)*1e9
-if entered16 < 0
-  let startup16 = 1e4
-end
-let error16_mv = (final16 - 1.2 - 0.4*16/31)*1e3
+* Start-up at codes 16, 31 and 0, each from power-down. Code 16's final value is averaged over the
+* 40 ns before the long testbench moves the rail at 384 ns, so that both benches read one start-up.
+set startup_worst = 0
 set out_of_band = 0
-if abs(error16_mv) > band_mv
-  let startup16 = 1e4
-  set out_of_band = 1
-end
-set startup16 = "$&startup16"
-meas tran ripple pp v(vcmp) from=376n to=384n
-let ripple_mv = ripple*1e3
-meas tran supply_average avg i(vsupply) from=344n to=384n
-meas tran array_average avg i(varray) from=344n to=384n
-let supply_ua = (-supply_average - array_average)*1e6
-let power_mw = supply_ua*supply_volts*1e-3
-meas tran sink_off when v(sink)=$&half_supply fall=1
-set sink_off = "$&sink_off"
-meas tran powerdown avg i(vsupply) from=960n to=1000n
-let powerdown_ua = -powerdown*1e6
-echo "ripple_mv = $&ripple_mv"
-echo "error16_mv = $&error16_mv"
-echo "supply_ua = $&supply_ua"
-echo "power_mw = $&power_mw"
-echo "powerdown_ua = $&powerdown_ua"
-
-* settling sampled before capture edges
-linearize v(vcmp)
-let per_cycle = clock_period/100p
-let k = 85
-let final8 = 0
-while k < 90
-  let final8 = final8 + v(vcmp)[k*per_cycle - 1]/5
-  let k = k + 1
-end
-let k = ceil($sink_off/clock_period)
-let settled = k*clock_period
-while k < 90
-  if abs(v(vcmp)[k*per_cycle - 1] - final8) > 1m
-    let settled = (k + 1)*clock_period
+foreach code 16 31 0
+  foreach weight 0 1 2 3 4
+    let bit = supply_volts*(floor($code/2^$weight) - 2*floor($code/2^($weight + 1)))
+    alter vr{$weight} dc = $&bit
   end
-  let k = k + 1
-end
-let settle_ns = (settled - $sink_off)*1e9
-let settle_cycles = settle_ns*1e-9/clock_period
-let error8_mv = (final8 - 1.2 - 0.4*8/31)*1e3
-let per_code = sink_count/8
-echo "sink_cycles = $&sink_count"
-echo "sink_cycles_per_code = $&per_code"
-echo "move_settle_ns = $&settle_ns"
-echo "move_settle_cycles = $&settle_cycles"
-echo "error8_mv = $&error8_mv"
-
-* start-up at codes 31 and 0
-alter @vsink[pwl] = [ 0 0 1u 0 ]
-alter @venable[pwl] = [ 0 0 20n 0 20.1n $&supply_volts 1u $&supply_volts ]
-set startup_worst = $startup16
-foreach code 31 0
-  let bit = supply_volts*$code/31
-  alter @vr0[pwl] = [ 0 $&bit 1u $&bit ]
-  alter @vr1[pwl] = [ 0 $&bit 1u $&bit ]
-  alter @vr2[pwl] = [ 0 $&bit 1u $&bit ]
-  alter @vr3[pwl] = [ 0 $&bit 1u $&bit ]
-  alter @vr4[pwl] = [ 0 $&bit 1u $&bit ]
+  set window_start = 360n
+  set window_end = 400n
+  if $code eq 16
+    set window_start = 344n
+    set window_end = 384n
+  end
   tran 100p 400n
   meas tran enable_rise when v(en)=$&half_supply rise=1
-  meas tran final avg v(vcmp) from=360n to=400n
+  meas tran final avg v(vcmp) from=$window_start to=$window_end
   let distance = abs(v(vcmp) - final)
+
+  * a rail that never comes within 3.5 mV of its final value leaves entered at -1
   let entered = -1
-  meas tran entered when distance=3.5m cross=last from=20n to=400n
+  meas tran entered when distance=3.5m cross=last from=20n to=$window_end
   let startup = (entered - enable_rise)*1e9
   if entered < 0
     let startup = 1e4
@@ -273,8 +179,8 @@ foreach code 31 0
   if startup > $startup_worst
     set startup_worst = "$&startup"
   end
+  destroy all
 end
-echo "startup16_ns = $startup16"
 echo "startup_out_of_band = $out_of_band"
 echo "startup_ns = $startup_worst"
 .endc
