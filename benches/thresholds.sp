@@ -97,13 +97,12 @@ option rshunt=1e12
 * starts from the one before, which leaves the thresholds unchanged at a third of the time.
 unset ngbehavior
 source benches/compatibility.cmd
-save v(vcmp) i(vx_probe) i(varray) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
+save v(vcmp) v(x_source) i(vx_probe) i(varray) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
 + v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 + v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 * Results that outlive an analysis are kept in the constants plot.
 setplot const
-let coarse = vector(15)
 let xthr = vector(15)
 let lsb = 0
 let level = 0
@@ -111,30 +110,26 @@ let td_max = 0
 let low_peak_v = 0
 let capture_errors = 0
 
-* each threshold on a coarse sweep, then on a short fine sweep around it
-dc vx 0.5 0.9 4m
+* Every threshold comes from one slow ramp of x over the whole array, with the clock held low as in
+* a DC sweep. The time step is held to 0.5 mV of x, and at 10 mV/us the comparators trail the ramp by
+* about 0.05 mV, so each threshold is as precise as on a 0.5 mV DC grid at less than half the cost.
+let ramp_time = 40u
+let ramp_step = ramp_time/800
+alter @vclock[pulse] = [ 0 0 0 100p 100p 1 2 ]
+alter @vx[pulse] = [ 0.5 0.9 0 $&ramp_time 100p 1 2 ]
+tran $&ramp_step $&ramp_time 0 $&ramp_step
 let half = v(vcmp)/2
 foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas dc coarse{$index} when v(c{$index})=half rise=1
-  let const.coarse[{$index}-1] = coarse{$index}
-end
-destroy all
-foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let low = coarse[{$index}-1] - 2m
-  let high = coarse[{$index}-1] + 2m
-  dc vx $&low $&high 0.5m
-  let half = v(vcmp)/2
-  meas dc xthr{$index} when v(c{$index})=half rise=1
+  meas tran xthr{$index} find v(x_source) when v(c{$index})=half rise=1
   let const.xthr[{$index}-1] = xthr{$index}
   let value = xthr{$index}/divider_ratio
   echo "thr{$index} = $&value"
   if $index eq 8
-    let middle = xthr{$index}
-    meas dc rail_at_middle find v(vcmp) at=$&middle
+    meas tran rail_at_middle find v(vcmp) when v(c8)=half rise=1
     echo "vcmp_v = $&rail_at_middle"
   end
-  destroy all
 end
+destroy all
 
 * A reversed pair gives a step of zero or less, so its DNL is -1 or below, and a reversed
 * span fails the row as well.
