@@ -97,7 +97,7 @@ gives the verdict, and only `SIGNOFF PASS` is signed off. On a fresh machine, wi
 installed, two commands do the rest:
 
 ```
-make monitor    # netlists, calibration library, array layout, Python environment, then the monitor bench at tt
+make monitor    # netlists, calibration library, array layout and extraction, Python environment, then the monitor bench at tt
 make test       # unit tests of the measurements, the model and its calibration against the RTL, the tables and plots
 ```
 
@@ -141,11 +141,16 @@ First-stage devices keep the schematic's finger counts and have a dummy poly fin
 | effective input capacitance (ceff_pf) | 4.73 pF | 5.41 pF |
 | array power (power_mw) | 0.626 mW | 0.648 mW |
 
-The extracted array has a device, with its own mismatch draw, for every finger, so its samples do not
-repeat the schematic's one by one. Magic extracts 2.06 pF of wiring capacitance in all, 0.32 pF of it
-on `x`. Each stage1 node gains 9 to 15 fF, of which 2.6 to 5.5 fF couples back to `x`. That is the
-largest wiring load in a comparator and the likeliest cause of the slower decision, which no run has
-yet separated.
+Magic's netlist of the array has a device for every finger, 716 in all. `make extract` runs `signoff
+extract` and `scripts/merge_fingers.py`, which merges the parallel fingers of each device (same model,
+length and nets, drain and source either way round) into one device of the summed width and junctions
+with nf set to the finger count, and keeps every capacitor. The 264 merged devices match the schematic
+one for one, both configurations simulate them through their `extracted` key, and each takes one
+mismatch draw scaled by its whole area, as in the schematic. The mismatch samples still differ from the
+schematic's, since the draws fall on the devices in another order. Magic extracts 2.06 pF of wiring
+capacitance in all, 0.32 pF of it on `x`. Each stage1 node gains 9 to 15 fF, of which 2.6 to 5.5 fF
+couples back to `x`. That is the largest wiring load in a comparator and the likeliest cause of the
+slower decision, which no run has yet separated.
 
 The array has a configuration of its own, `signoff/cmp_array.toml` (kind analog), whose testbench
 `benches/array.sp` feeds the comparator rail from a 1.40 V bench supply through 2 ohm and sweeps each
@@ -158,11 +163,11 @@ its DNL row: 0.348 LSB at worst over the 30 samples on the extracted array (samp
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf schematics; `scripts/` holds the generators of the array and regulator sheets, the array's sizes, and the tables and plots of the datasheet |
-| `layout/` | Magic script of the comparator array, built into `build/gds/` by `make layout` |
+| `layout/` | Magic script of the comparator array, built into `build/gds/` by `make layout` and extracted into `build/merged/` by `make extract` |
 | `spice/` | the levels above the leaves: divider, regulator, phases, encoder, top level |
 | `rtl/` | calibration logic |
 | `flow/` | stock OpenROAD flow settings, constraints and scripts for the calibration logic, and its committed power estimate |
-| `benches/` | ngspice decks (monitor, thresholds, regulator, divider); the model testbench's block decks in `benches/model/`; the logic bench, reset test and development decks in `benches/logic/` |
+| `benches/` | ngspice decks (monitor, thresholds, regulator and its rail moves, divider); the model testbench's block decks in `benches/model/`; the logic bench, reset test and development decks in `benches/logic/` |
 | `hokdroop/` | the benches' measurements, the behavioural model, the model testbench and the long model records (Python) |
 | `signoff/` | configuration, the copy of the locked limits, and the pending list |
 | `crossings/` | configuration of the crossings run, outside CI |
