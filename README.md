@@ -136,8 +136,8 @@ First-stage devices keep the schematic's finger counts and have a dummy poly fin
 | Figure (thresholds testbench, tt) | Schematic | Extracted |
 |---|---|---|
 | largest DNL, no mismatch (dnl_max_lsb) | 0.041 LSB | 0.035 LSB |
-| largest DNL over the 30 mismatch samples (dnl) | 0.394 LSB | 0.418 LSB |
-| slowest decision at half an LSB (td_max) | 2.32 ns | 2.86 ns |
+| largest DNL over the 30 mismatch samples (dnl) | 0.394 LSB | 0.425 LSB |
+| slowest decision at half an LSB (td_max) | 2.32 ns | 2.85 ns |
 | effective input capacitance (ceff_pf) | 4.73 pF | 5.41 pF |
 | array power (power_mw) | 0.626 mW | 0.648 mW |
 
@@ -147,10 +147,11 @@ length and nets, drain and source either way round) into one device of the summe
 with nf set to the finger count, and keeps every capacitor. The 264 merged devices match the schematic
 one for one, both configurations simulate them through their `extracted` key, and each takes one
 mismatch draw scaled by its whole area, as in the schematic. The mismatch samples still differ from the
-schematic's, since the draws fall on the devices in another order. Magic extracts 2.06 pF of wiring
-capacitance in all, 0.32 pF of it on `x`. Each stage1 node gains 9 to 15 fF, of which 2.6 to 5.5 fF
-couples back to `x`. That is the largest wiring load in a comparator and the likeliest cause of the
-slower decision, which no run has yet separated.
+schematic's, since the draws fall on the devices in another order. The extracted column above is from
+the merged netlist. On Magic's netlist, with a draw for every finger, the 30 samples gave 0.418 LSB.
+Magic extracts 2.06 pF of wiring capacitance in all, 0.32 pF of it on `x`. Each stage1 node gains 9 to
+15 fF, of which 2.6 to 5.5 fF couples back to `x`. That is the largest wiring load in a comparator and
+the likeliest cause of the slower decision, which no run has yet separated.
 
 The array has a configuration of its own, `signoff/cmp_array.toml` (kind analog), whose testbench
 `benches/array.sp` feeds the comparator rail from a 1.40 V bench supply through 2 ohm and sweeps each
