@@ -9,7 +9,7 @@ SWEEPS ?=
 .PHONY: linearity
 
 ifeq ($(SWEEPS),)
-linearity: all venv
+linearity: all extract venv
 	rm -rf $(LINEARITY_OUT)
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/hokdroop.toml model --corner $(LINEARITY_CORNERS) \
 		-j $(LINEARITY_JOBS) --out $(LINEARITY_OUT)
