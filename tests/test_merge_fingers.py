@@ -37,20 +37,20 @@ def test_fingers_summed(merged):
     assert sorted(found) == ["X0", "X2", "X5", "X6"]
     nets, sizes = found["X2"]
     assert nets == ["out", "x", "vssa", "vssa", "sky130_fd_pr__nfet_01v8_lvt"]
-    assert sizes == pytest.approx({"w": 4.5, "l": 1, "ad": 0.75, "as": 0.75, "pd": 6.9, "ps": 6.9, "nf": 3})
+    assert sizes == pytest.approx({"w": 1.5, "l": 1, "ad": 0.25, "as": 0.25, "pd": 2.3, "ps": 2.3, "mult": 3, "m": 3})
 
 
 # X1 is drawn with drain and source exchanged, so its source junction lies on X0's drain net.
 def test_reversed_finger_keeps_junctions_on_their_nets(merged):
     nets, sizes = devices(merged)["X0"]
     assert nets[:3] == ["out", "x", "vcmp"]
-    assert sizes == pytest.approx({"w": 4, "l": 0.7, "ad": 0.5, "as": 1.2, "pd": 4.8, "ps": 9.0, "nf": 2})
+    assert sizes == pytest.approx({"w": 2, "l": 0.7, "ad": 0.25, "as": 0.6, "pd": 2.4, "ps": 4.5, "mult": 2, "m": 2})
 
 
 def test_other_gate_or_length_stays_apart(merged):
     found = devices(merged)
-    assert found["X5"][1]["nf"] == 1 and found["X5"][1]["w"] == pytest.approx(0.42)
-    assert found["X6"][0][1] == "vcmp" and found["X6"][1]["nf"] == 1
+    assert "m" not in found["X5"][1] and found["X5"][1]["w"] == pytest.approx(0.42)
+    assert found["X6"][0][1] == "vcmp" and "m" not in found["X6"][1]
 
 
 def test_capacitors_and_ports_kept(merged):
