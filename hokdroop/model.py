@@ -17,6 +17,7 @@ so the logic's settling waits and sink counts are not modelled.
 import math
 import re
 import sys
+from collections import Counter
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -53,6 +54,9 @@ MISMATCH_SAMPLES = 30
 
 # a restart repeats every search from the nominal trims, which the logic does without end
 ATTEMPTS = 8
+
+# bound on the branches that the reachable-trims walk follows
+BRANCH_LIMIT = 20000
 
 
 class ModelError(Exception):
@@ -220,8 +224,10 @@ class Parameters:
     # the overdrive that decides within that time. The overdrive is measured for comparators 1, 8
     # and 15 and taken as linear in between.
     def thresholds(self, vcmp, span_code):
-        return (self.thresholds_a[span_code] + self.sensitivity()[span_code] * (vcmp - self.vcmp_a)
-                + self.decision)
+        return self.trip_points(vcmp, span_code) + self.decision
+
+    def trip_points(self, vcmp, span_code):
+        return self.thresholds_a[span_code] + self.sensitivity()[span_code] * (vcmp - self.vcmp_a)
 
     # divider, x = G(t) v + E(t) in conversion [plan, Sampler and divider]
     def gain(self, t):
@@ -391,15 +397,16 @@ class Comparators:
         return x > self.params.thresholds(self.params.vcmp(rail), span)[comparator - 1]
 
 
-def calibrate(params, noise=None, rng=None, constants=None):
+def calibrate(params, noise=None, rng=None, constants=None, comparators=None):
     """The logic's calibration on the model's comparator decisions.
 
-    noise is None (none), True (the corner's estimates) or a Noise. Returns a Calibration with the
-    trims where the logic stops; calibrated is False for a failed calibration or for searches that
-    still end on an end code after ATTEMPTS starts.
+    noise is None (none), True (the corner's estimates) or a Noise; comparators, if given, takes
+    the decisions in their place. Returns a Calibration with the trims where the logic stops;
+    calibrated is False for a failed calibration or for searches that still end on an end code
+    after ATTEMPTS starts.
     """
     constants = constants or design()
-    comparators = Comparators(params, noise, rng)
+    comparators = comparators or Comparators(params, noise, rng)
     offset = constants.offset_nominal
     rail, span = constants.rail_nominal, constants.span_nominal
     low = high = 0
@@ -436,6 +443,146 @@ def calibrate(params, noise=None, rng=None, constants=None):
         return Calibration(offset, rail, span, True, "calibrated", attempt, low, high)
     return Calibration(constants.offset_nominal, constants.rail_nominal, constants.span_nominal, False,
                        "end code at every start", ATTEMPTS, low, high)
+
+
+# reachable trims
+
+class Unresolved:
+    """Decisions of comparators 1, 8 and 15 on calibration samples, both ways within the resolution.
+
+    A decision whose x lies within the overdrive that decides by the capture edge of its DC trip
+    point, on either side, may go either way in silicon, with the capture time, the rail's ripple
+    and the solver's detail. Further above it reads high and further below it reads low. The
+    noiseless model's own decision is always one of the two.
+    """
+
+    def __init__(self, params):
+        self.params = params
+
+    def answers(self, selection, comparator, offset, rail, span):
+        x = self.params.x_calibration(selection, offset)
+        trip = self.params.trip_points(self.params.vcmp(rail), span)[comparator - 1]
+        resolution = max(float(self.params.decision[comparator - 1]), 0.0)
+        overdrive = x - trip
+        if overdrive > resolution:
+            return (True,)
+        if overdrive <= -resolution:
+            return (False,)
+        return (False, True)
+
+
+def search_outcomes(answers):
+    """Every code that the six-bit search can end on, with the number of decision paths to each."""
+    codes = Counter({0: 1})
+    for bit in reversed(range(6)):
+        following = Counter()
+        for code, paths in codes.items():
+            trial = code | (1 << bit)
+            for above in answers(trial):
+                following[trial if above else code] += paths
+        codes = following
+    return codes
+
+
+@dataclass(frozen=True)
+class Reachable:
+    leaves: Counter  # Calibration -> decision paths that end on it
+    restarts: int  # decision paths that end on an end code and start again
+    followed: int  # branches followed, each a state with one outcome of its searches
+
+    @property
+    def calibrated(self):
+        return [leaf for leaf in self.leaves if leaf.calibrated]
+
+    @property
+    def failed(self):
+        return sum(paths for leaf, paths in self.leaves.items() if not leaf.calibrated)
+
+    @property
+    def branches(self):
+        return sum(self.leaves.values())
+
+
+def reachable(params, constants=None, limit=BRANCH_LIMIT):
+    """Every trim set that the logic's calibration can end on when each unresolved decision may go
+    either way.
+
+    A restart begins again from the nominal trims and so reaches nothing new; its paths are only
+    counted. The walk raises ModelError once it has followed more than limit branches.
+    """
+    constants = constants or design()
+    decide = Unresolved(params).answers
+    leaves, restarts, followed = Counter(), 0, 0
+
+    def follow(count):
+        nonlocal followed
+        followed += count
+        if followed > limit:
+            raise ModelError(f"the calibration has more than {limit} reachable branches")
+
+    # end-point rounds, each state a rail and span code
+    states = Counter({(constants.rail_nominal, constants.span_nominal): 1})
+    for second_round in (False, True):
+        following = Counter()
+        for (rail, span), paths in states.items():
+            lows = search_outcomes(lambda t: decide("low", 1, t, rail, span))
+            highs = search_outcomes(lambda t: decide("high", TRANSITIONS, t, rail, span))
+            follow(len(lows) * len(highs))
+            for low, low_paths in lows.items():
+                for high, high_paths in highs.items():
+                    count = paths * low_paths * high_paths
+                    if end_code(low) or end_code(high):
+                        restarts += count
+                        continue
+                    change, beyond = secant(high - low, constants)
+                    if second_round and beyond:
+                        leaves[Calibration(high | 1, rail, span, False, "span error beyond the budget")] += count
+                        continue
+                    target, span_next = rail + change, span
+                    if not second_round:
+                        span_next, target = span_choice(target, span, constants)
+                    rail_next = int(np.clip(target, 0, RAIL_CODES - 1))
+                    if second_round and rail_next != target:
+                        leaves[Calibration(high | 1, rail_next, span, False, "rail move clamped")] += count
+                        continue
+                    following[(rail_next, span_next)] += count
+        states = following
+
+    # mid-scale search
+    for (rail, span), paths in states.items():
+        offsets = search_outcomes(lambda t: decide("middle", MIDSCALE, t, rail, span))
+        follow(len(offsets))
+        for offset, offset_paths in offsets.items():
+            if end_code(offset):
+                restarts += paths * offset_paths
+            else:
+                leaves[Calibration(offset, rail, span, True, "calibrated")] += paths * offset_paths
+    return Reachable(leaves, restarts, followed)
+
+
+def reachable_figures(params, constants=None):
+    """Worst INL and mid-scale error over every calibrated trim set that the calibration can reach."""
+    found = reachable(params, constants)
+    calibrated = found.calibrated
+    if not calibrated:
+        raise ModelError("no branch of the calibration ends calibrated")
+    results = [(leaf, linearity(transition_levels(params, leaf))) for leaf in calibrated]
+    inl_leaf, inl = max(results, key=lambda item: (largest_magnitude(item[1].inl), item[0].offset))
+    midscale_leaf, midscale = max(results, key=lambda item: (abs(item[1].midscale_error), item[0].offset))
+    return {
+        "reachable_inl_lsb": largest_magnitude(inl.inl),
+        "reachable_midscale_error_lsb": midscale.midscale_error,
+        "reachable_trims": len(calibrated),
+        "reachable_branches": found.branches,
+        "reachable_failed": found.failed,
+        "reachable_restarts": found.restarts,
+        "reachable_inl_offset": inl_leaf.offset,
+        "reachable_inl_rail": inl_leaf.rail,
+        "reachable_inl_span": inl_leaf.span,
+        "reachable_midscale_offset": midscale_leaf.offset,
+        "reachable_midscale_rail": midscale_leaf.rail,
+        "reachable_midscale_span": midscale_leaf.span,
+    }
 
 
 # static transfer
@@ -602,6 +749,7 @@ def figures(params, seed=SEED, mismatch_samples=MISMATCH_SAMPLES):
     transient have no noise; the sine test adds the noise estimates."""
     calibration = calibrate(params)
     result = static_figures(params, calibration)
+    result.update(reachable_figures(params))
     sine = sine_test(params, calibration, rng=np.random.default_rng(seed))
     sensitivity = params.sensitivity()
     result.update({

@@ -392,3 +392,142 @@ def test_command_line(tmp_path):
     done = subprocess.run([sys.executable, "-m", "hokdroop.model", str(tmp_path / "none.txt")], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 1 and "missing" in done.stderr
+
+
+# calibration over the reachable trims
+
+class Replay:
+    """Decisions as Unresolved gives them, the undecided ones taken from a list of choices."""
+
+    def __init__(self, params, choices):
+        self.unresolved = model.Unresolved(params)
+        self.choices = list(choices)
+        self.taken = 0
+        self.open = False
+
+    def above(self, selection, comparator, offset, rail, span):
+        answers = self.unresolved.answers(selection, comparator, offset, rail, span)
+        if len(answers) == 1:
+            return answers[0]
+        if self.taken < len(self.choices):
+            self.taken += 1
+            return self.choices[self.taken - 1]
+        self.open = True
+        return False
+
+
+def every_path(params):
+    """Each calibration that some choice of the undecided decisions gives, by brute force."""
+    found, pending = [], [[]]
+    while pending:
+        choices = pending.pop()
+        replay = Replay(params, choices)
+        calibration = model.calibrate(params, comparators=replay)
+        if replay.open:
+            pending += [choices + [False], choices + [True]]
+        else:
+            found.append(calibration)
+    return found
+
+
+def leaf(calibration):
+    return (calibration.offset, calibration.rail, calibration.span, calibration.calibrated)
+
+
+def with_decision(tmp_path, decision):
+    return model.load(write(tmp_path / "decision.txt", synthetic.synthetic(decision=decision)))
+
+
+def test_unresolved_band_edges(tmp_path):
+    params = with_decision(tmp_path, 1e-3)
+    x = params.x_calibration("middle", 25)
+    trip = params.trip_points(params.vcmp(20), 1)[7]
+
+    def answers(overdrive):
+        offsets = np.zeros(15)
+        offsets[7] = x - overdrive - trip
+        return model.Unresolved(params.shifted(offsets)).answers("middle", 8, 25, 20, 1)
+
+    assert answers(1e-3 + 1e-6) == (True,)
+    assert answers(1e-3 - 1e-6) == (False, True)
+    assert answers(0.0) == (False, True)
+    assert answers(-1e-3 + 1e-6) == (False, True)
+    assert answers(-1e-3 - 1e-6) == (False,)
+
+
+def test_search_outcomes_known_set():
+    # codes up to 9 read high, 10 and 11 either way, 12 and above low
+    def answers(t):
+        return (True,) if t <= 9 else (False, True) if t <= 11 else (False,)
+    assert model.search_outcomes(answers) == {9: 1, 10: 1, 11: 1}
+    assert model.search_outcomes(lambda t: (t <= 9,)) == {9: 1}
+
+
+def test_decision_just_outside_the_resolution_does_not_branch(tmp_path):
+    params = with_decision(tmp_path, 1e-3)
+    x = params.x_calibration("middle", 25)
+    trip = params.trip_points(params.vcmp(20), 1)[7]
+
+    def outcomes(overdrive):
+        offsets = np.zeros(15)
+        offsets[7] = x - overdrive - trip
+        unresolved = model.Unresolved(params.shifted(offsets))
+        return model.search_outcomes(lambda t: unresolved.answers("middle", 8, t, 20, 1))
+
+    assert outcomes(1e-3 + 1e-6) == {25: 1}
+    assert outcomes(1e-3 - 1e-6) == {24: 1, 25: 1}
+
+
+def test_no_resolution_gives_the_calibration_alone(params):
+    found = model.reachable(params)
+    assert found.branches == 1 and found.restarts == 0
+    assert [leaf(calibration) for calibration in found.leaves] == [leaf(model.calibrate(params))]
+
+
+def test_reachable_trims_of_the_synthetic_corner(tmp_path):
+    params = with_decision(tmp_path, 1e-3)
+    found = model.reachable(params)
+    assert {leaf(calibration): paths for calibration, paths in found.leaves.items()} == {
+        (26, 19, 1, True): 2, (25, 20, 1, True): 6, (23, 22, 1, True): 2}
+    assert found.branches == 10 and found.restarts == 0 and found.failed == 0
+    assert leaf(model.calibrate(params)) in {leaf(calibration) for calibration in found.leaves}
+
+
+@pytest.mark.parametrize("decision", [1e-3, 2e-3, 3e-3])
+def test_reachable_trims_against_every_path(tmp_path, decision):
+    params = with_decision(tmp_path, decision)
+    found = model.reachable(params)
+    paths = every_path(params)
+    assert len(paths) == found.branches
+    counted = {}
+    for calibration in paths:
+        counted[leaf(calibration)] = counted.get(leaf(calibration), 0) + 1
+    assert counted == {leaf(calibration): count for calibration, count in found.leaves.items()}
+
+
+def test_branch_limit(tmp_path):
+    params = with_decision(tmp_path, 3e-3)
+    assert model.reachable(params).followed == 34
+    with pytest.raises(ModelError, match="more than 33"):
+        model.reachable(params, limit=33)
+
+
+def test_reachable_figures_take_the_worst(tmp_path):
+    params = with_decision(tmp_path, 2e-3)
+    result = model.reachable_figures(params)
+    rows = [model.linearity(model.transition_levels(params, calibration))
+            for calibration in model.reachable(params).calibrated]
+    assert result["reachable_trims"] == 7 and result["reachable_branches"] == 22
+    assert result["reachable_inl_lsb"] == pytest.approx(max(np.max(np.abs(row.inl)) for row in rows))
+    assert abs(result["reachable_midscale_error_lsb"]) == pytest.approx(max(abs(row.midscale_error) for row in rows))
+    worst = model.Calibration(result["reachable_inl_offset"], result["reachable_inl_rail"],
+                              result["reachable_inl_span"], True, "worst")
+    assert np.max(np.abs(model.linearity(model.transition_levels(params, worst)).inl)) == \
+        pytest.approx(result["reachable_inl_lsb"])
+    assert result["reachable_inl_lsb"] > model.static_figures(params, model.calibrate(params))["inl_lsb"]
+
+
+def test_no_calibrated_branch_raises(tmp_path):
+    params = model.load(write(tmp_path / "low.txt", synthetic.synthetic(vref=0.6, decision=1e-3)))
+    with pytest.raises(ModelError, match="no branch"):
+        model.reachable_figures(params)

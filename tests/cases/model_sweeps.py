@@ -55,12 +55,16 @@ def x_of(units_charge, t):
     return units_charge / (UNITS_FIXED + UNITS_STEP * t)
 
 
-def synthetic(restored_at=RESTORED_AT, span_step=18.0, vref=VREF, sigma=True):
-    """Sweep values of the corner, with the span at span code 1 restored at rail code restored_at."""
+def synthetic(restored_at=RESTORED_AT, span_step=18.0, vref=VREF, sigma=True, decision=0.0):
+    """Sweep values of the corner, with the span at span code 1 restored at rail code restored_at.
+
+    decision is the overdrive that each of comparators 1, 8 and 15 needs by the capture edge, which
+    also moves every threshold up by as much.
+    """
     values = {"vdd": 1.8, "temp": 27.0, "vref": vref, "clock_hz": 125e6, "vcmp_n0": VCMP_N0,
               "vcmp_n31": VCMP_N31, "vcmp_a": VCMP_A, "vcmp_b": VCMP_B,
               "noise_ktc_v": 12e-6, "noise_comparator_v": 250e-6,
-              "decision_offset_k1": 0.0, "decision_offset_k8": 0.0, "decision_offset_k15": 0.0}
+              "decision_offset_k1": decision, "decision_offset_k8": decision, "decision_offset_k15": decision}
     for t in (0, 32, 63):
         for rail in (1.40, 1.96):
             values[f"x_rail_t{t}_v{round(100 * rail)}"] = x_of(UNITS_RAIL * rail + INJECTED, t)
