@@ -1,13 +1,15 @@
 import os
 import re
+import resource
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
 
 from hokdroop import model, monitor
-from hokdroop.record import RecordError, crossings, load, run_folder, sample, setting, word
+from hokdroop.record import RecordError, crossings, load, run_folder, sample, setting
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -18,9 +20,20 @@ VCMP_B = 1.50
 SIGMA_SEEDS = range(1, 9)
 SIGMA_VCMP = 1.40
 SIGMA_SPAN = 1
+
+# The ramp rises an eighth of an LSB a conversion, which places a level within 0.06 LSB (0.036
+# LSB RMS), and starts and ends 0.75 LSB beyond the model's outer levels. After 30 cycles of
+# start-up the comparator rail is 1.5 mV above its final value at tt, and 0.6 mV by the time the
+# ramp reaches the lowest level, which moves that level by about 0.01 LSB.
+START_CYCLES = 30
+RAMP_STEP = model.LSB / 8
+RAMP_MARGIN = 0.75 * model.LSB
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / \
     "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 KIT_NAME = re.compile(r"sky130_fd_sc_hd__[a-z0-9_]+")
+
+# CPU seconds of the simulations, by group
+SPENT = Counter()
 
 
 def kit_cells(folder):
@@ -54,7 +67,12 @@ def parameter_lines(values):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, deck, run, values, header="header.spice"):
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(folder, deck, run, values, header="header.spice", group="sweeps"):
     # each run gets its own copy of the deck, with its parameter file and header in place of the
     # shared names
     text = (DECKS / deck).read_text()
@@ -65,9 +83,11 @@ def simulate(folder, deck, run, values, header="header.spice"):
     (folder / f"{run}.parameters.spice").write_text(parameter_lines(values))
     (folder / f"{run}.sp").write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    before = children_cpu()
     with open(folder / f"{run}.log", "w") as log:
         result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{run}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env=environment)
+    SPENT[group] += children_cpu() - before
     output = (folder / f"{run}.log").read_text()
     if result.returncode != 0:
         raise RecordError(f"ngspice stopped with code {result.returncode} in {run} (see {run}.log)")
@@ -124,7 +144,7 @@ def block_sweeps(folder, corner, short):
             header = mismatch_header(folder, seed)
             found = simulate(folder, "thresholds.sp", f"sigma_seed{seed}",
                              {"vcmp_a": SIGMA_VCMP, "vcmp_b": SIGMA_VCMP, "span_first": SIGMA_SPAN,
-                              "span_last": SIGMA_SPAN, "rail_last": 0}, header=header)
+                              "span_last": SIGMA_SPAN, "rail_last": 0}, header=header, group="sigma")
             trips.append([found[f"threshold_s{SIGMA_SPAN}_a_k{k}"] for k in range(1, 16)])
         spread = np.std(np.array(trips), axis=0, ddof=1)
         sweeps.update({f"sigma_k{k}": float(spread[k - 1]) for k in range(1, 16)})
@@ -136,29 +156,43 @@ def block_sweeps(folder, corner, short):
     return {name: sweeps[name] for name in names}
 
 
-def ramp_levels(folder, trims):
-    bits = {}
-    bits.update({f"offset{bit}": (trims.offset >> bit) & 1 for bit in range(6)})
-    bits.update({f"rail{bit}": (trims.rail >> bit) & 1 for bit in range(5)})
-    bits.update({f"span{bit}": (trims.span >> bit) & 1 for bit in range(2)})
-    simulate(folder, "ramp.sp", "ramp", bits)
-    names = ["v(clk)", "v(vrail_source)", *[f"v(code{bit})" for bit in range(4)], "v(vcmp)"]
-    record = load(folder / "ramp.dat", names)
-    vdd, period = setting("SIGNOFF_VDD"), 1 / setting("SIGNOFF_FCLK")
+def ramp_settings(predicted):
+    first, last = np.min(predicted) - RAMP_MARGIN, np.max(predicted) + RAMP_MARGIN
+    return {"start_cycles": START_CYCLES, "rail_start": float(first), "rail_step": RAMP_STEP,
+            "ramp_cycles": int(np.ceil((last - first) / RAMP_STEP))}
+
+
+def ramp_levels(folder, trims, predicted):
+    values = ramp_settings(predicted)
+    values.update({f"offset{bit}": (trims.offset >> bit) & 1 for bit in range(6)})
+    values.update({f"rail{bit}": (trims.rail >> bit) & 1 for bit in range(5)})
+    values.update({f"span{bit}": (trims.span >> bit) & 1 for bit in range(2)})
+    simulate(folder, "ramp.sp", "ramp", values, group="ramp")
+    return read_ramp(folder / "ramp.dat", setting("SIGNOFF_VDD"), 1 / setting("SIGNOFF_FCLK"))
+
+
+def read_ramp(path, vdd, period):
+    """Transition levels and code reversals of a ramp, from the capture flip-flops."""
+    captured = [f"v(q{k})" for k in range(1, model.TRANSITIONS + 1)]
+    record = load(path, ["v(clk)", "v(vrail_source)", *captured])
     time, threshold = record["time"], vdd / 2
 
-    # a code read in the middle of a cycle was captured at the edge before, at the end of the
-    # evaluation that saw the rail
+    # a flip-flop read in the middle of a cycle holds the decision of the evaluation that ended at
+    # the edge before, which saw the rail just ahead of that edge
     edges = crossings(time, record["v(clk)"], threshold)
     rail = record["v(vrail_source)"]
     moving = time[np.nonzero(np.abs(np.diff(rail)) > 1e-9)[0]]
     if len(moving) == 0:
         raise RecordError("the rail never moves in the ramp run")
-    edges = edges[(edges > moving[0] + 2 * period) & (edges < moving[-1])]
-    if len(edges) < 100:
+    edges = edges[(edges > moving[0] + period) & (edges < moving[-1] + period)]
+    if len(edges) < 2 * model.TRANSITIONS:
         raise RecordError(f"the ramp holds only {len(edges)} conversions")
-    rails = sample(time, rail, edges[:-1] - period / 8)
-    codes = word(time, [record[f"v(code{bit})"] for bit in range(4)], edges[1:] + period / 2, threshold)
+    rails = sample(time, rail, edges - period / 8)
+    decisions = np.column_stack([sample(time, record[f"v(q{k})"], edges + period / 2) > threshold
+                                 for k in range(1, model.TRANSITIONS + 1)])
+    codes = model.encode(decisions)
+    if codes[0] != 0 or codes[-1] != model.TRANSITIONS:
+        raise RecordError(f"the ramp runs from code {codes[0]} to code {codes[-1]}, not from 0 to 15")
     levels, reached = monitor.transitions(codes, rails)
     if not np.all(reached):
         missing = [str(k) for k in range(1, 16) if not reached[k - 1]]
@@ -196,12 +230,14 @@ def main(arguments):
         trims = model.calibrate(parameters)
         if not trims.calibrated:
             raise RecordError("the model's calibration failed, so there are no trims for the ramp")
-        levels, reversals = ramp_levels(folder, trims)
         predicted = model.transition_levels(parameters, trims)
+        levels, reversals = ramp_levels(folder, trims, predicted)
         show("transition_rms_lsb", float(model.transition_rms_lsb(predicted, levels)))
         show("transition_worst_lsb", float(np.max(np.abs(predicted - levels)) / model.LSB))
         show("ramp_inl_lsb", float(np.max(np.abs(levels - model.ideal_levels())) / model.LSB))
         show("ramp_reversals", reversals)
+    for group, seconds in SPENT.items():
+        show(f"cpu_{group}_s", round(seconds, 1))
 
 
 if __name__ == "__main__":
