@@ -272,6 +272,18 @@ Comparators captured before they had decided
    two cycles a state ``x`` differed by up to 1 mV (0.07 LSB) in some states at tt, which the model
    keeps as an error.
 
+Calibration residual beyond the limits once undecided decisions may flip
+   The model's calibration took every comparator decision at the overdrive that decides by the
+   capture edge, so it gave one set of trims a corner. The model now also lets each decision whose
+   ``x`` lies within that overdrive of the DC trip point, on either side, go both ways, and follows
+   every branch. At tt the searches then reach 24 trim sets over 214 decision paths, with an INL of
+   up to 1.26 LSB (offset 34, rail 8, span 1) and a mid-scale error of up to +0.76 LSB (32, 10, 1),
+   where the model's own trims (28, 12, 1) give 0.29 and +0.15 LSB. At ss the comparators need 8.9
+   to 12.8 mV at ``x``, two to three offset steps, so the end-point difference and with it the rail
+   code spread from 7 to 31: 128 trim sets, an INL of up to 3.28 LSB, and 104 of 9,584 paths end in a
+   failed calibration. Counting only ``x`` above the trip point as undecided still gives 0.78 and
+   +0.46 LSB at tt and 2.02 and +0.97 LSB at ss. Both rows stand open.
+
 Benches
 -------
 
@@ -334,6 +346,13 @@ Looser solver settings gave false codes
    halved the time points but moved both trims by a code and gave false codes on the ramp. A 1 ns
    cap alone also moved the trims, and chgtol of 1e-13 or xtrtol of 28 changed calibration
    decisions. The testbench keeps xtrtol at 7 and a 100 ps step with no cap.
+
+Larger time steps slowed the model's ramp
+   ngspice takes the 100 ps print step of the transistor ramp as its largest time step as well. A
+   cap of 400 ps or 1 ns took 617 and 588 CPU seconds against 538 s for the ramp at tt, because the
+   clock and reset edges then cost more rejected steps and Newton iterations, and the 1 ns cap moved
+   one transition by a ramp step (model against transistors 0.097 LSB RMS against 0.076). The ramp
+   keeps the 100 ps step.
 
 Upward step measured from an unsettled comparator rail
    At fs the comparator rail sits 13 mV higher at code 0 than at code 15 and settles with a time

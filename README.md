@@ -81,12 +81,18 @@ The behavioural model (`hokdroop/model.py`) takes its parameters from block runs
 at each corner and runs the same calibration as the RTL. In the same CI run, at tt, the testbench also
 runs the analog blocks on the model's trims over a slow ramp, and the 15 transition levels lie 0.10 LSB
 RMS from the model's (`model_agreement`); the model's ENOB for a full-scale 10 MHz sine is 3.74 to 3.93
-bits over the corners. The calibration logic goes through the stock OpenROAD flow on sky130hd by `make
-flow`: 1156 cells, no routing violation, setup slack 0.15 ns and hold slack 0.16 ns at worst over the
-slow and fast Liberty corners with a 5% derate (doc/flow.rst). Four planted faults, a patch each in
-`tests/faults/`, must each fail their row: swapped regulator inputs, an `x` bus cut short in the array's
-layout, a search decision taken the wrong way round in the RTL, and a mistyped comparator width that the
-model's short testbench must see.
+bits over the corners. The ramp is now read from the 15 capture flip-flops, with the encoder, output
+register and output buffers left out, and rises an eighth of an LSB a conversion over the model's
+levels only. The model also follows its calibration through every decision whose `x` lies within a
+comparator's resolution of its trip point, both ways, and gives the worst INL and mid-scale error over
+the trim sets that it reaches (the calibration residual rows). In `signoff sim` runs of the model
+testbench these miss at tt, ss, sf and fs and are met at ff (`signoff/pending`). The calibration
+logic goes through the stock OpenROAD flow on sky130hd by `make flow`: 1156 cells, no routing
+violation, setup slack 0.15 ns and hold slack 0.16 ns at worst over the slow and fast Liberty corners
+with a 5% derate (doc/flow.rst). Four planted faults, a patch each in `tests/faults/`, must each fail
+their row: swapped regulator inputs, an `x` bus cut short in the array's layout, a search decision taken
+the wrong way round in the RTL, and a mistyped comparator width that the model's short testbench must
+see.
 
 ## Running it
 
