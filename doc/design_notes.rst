@@ -347,12 +347,12 @@ Looser solver settings gave false codes
    cap alone also moved the trims, and chgtol of 1e-13 or xtrtol of 28 changed calibration
    decisions. The testbench keeps xtrtol at 7 and a 100 ps step with no cap.
 
-Larger time steps slowed the model's ramp
-   ngspice takes the 100 ps print step of the transistor ramp as its largest time step as well. A
-   cap of 400 ps or 1 ns took 617 and 588 CPU seconds against 538 s for the ramp at tt, because the
-   clock and reset edges then cost more rejected steps and Newton iterations, and the 1 ns cap moved
-   one transition by a ramp step (model against transistors 0.097 LSB RMS against 0.076). The ramp
-   keeps the 100 ps step.
+Larger time steps did not shorten the model's ramp
+   ngspice takes the 100 ps print step of the transistor ramp as its largest time step as well. With
+   a cap of 400 ps or 1 ns the ramp at tt took 617 and 588 CPU seconds, run side by side, against 538 s
+   for the 100 ps step in a run just before on the same shared machine. The 1 ns cap cut the time
+   points from 20,122 to 16,031, but each cost more, and it moved one transition by a ramp step (model
+   against transistors 0.097 LSB RMS against 0.076). The ramp keeps the 100 ps step.
 
 Upward step measured from an unsettled comparator rail
    At fs the comparator rail sits 13 mV higher at code 0 than at code 15 and settles with a time
