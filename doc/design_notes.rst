@@ -284,6 +284,17 @@ Calibration residual beyond the limits once undecided decisions may flip
    failed calibration. Counting only ``x`` above the trip point as undecided still gives 0.78 and
    +0.46 LSB at tt and 2.02 and +0.97 LSB at ss. Both rows stand open.
 
+Transition levels moved with the logic around the capture flip-flops
+   Reading the model's transistor ramp straight from the capture flip-flops, with the encoder, output
+   register and output buffers left out, moved 6 of the 15 transition levels at tt down by one
+   conversion (4.4 mV) on the same rail samples, and the comparison with the model went from 0.100 to
+   0.078 LSB RMS. The capture edge moved by 3.5 ps only, but ``x`` late in each evaluation differed by
+   0.02 to 0.9 mV between the two runs, within ngspice's default relative tolerance (0.1%, about 0.6
+   mV at ``x``). A comparator whose output is still rising at the capture edge is then captured one
+   conversion earlier or later. With the ramp centred on the model's levels the figure reads 0.076
+   LSB RMS, and 0.085 LSB with the ramp moved by half a step, so it carries a spread of about 0.02 LSB
+   from the solver and the ramp's sample points.
+
 Benches
 -------
 
