@@ -61,21 +61,24 @@ xdivider vdda 0 vrail vref x sr rf pb ra_b rb_b rc_b rq_b ga gb gc gq pr
 vcmp_source vcmp_source 0 {1.2 + 0.4*16/31}
 rcmp vcmp_source vcmp 1
 xarray vcmp 0 x span0 span1 span0_b span1_b c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 cmp_array
-xcapture1 ckcap c1 0 0 vdda vdda q1 sky130_fd_sc_hd__dfxtp_1
-xcapture2 ckcap c2 0 0 vdda vdda q2 sky130_fd_sc_hd__dfxtp_1
-xcapture3 ckcap c3 0 0 vdda vdda q3 sky130_fd_sc_hd__dfxtp_1
-xcapture4 ckcap c4 0 0 vdda vdda q4 sky130_fd_sc_hd__dfxtp_1
-xcapture5 ckcap c5 0 0 vdda vdda q5 sky130_fd_sc_hd__dfxtp_1
-xcapture6 ckcap c6 0 0 vdda vdda q6 sky130_fd_sc_hd__dfxtp_1
-xcapture7 ckcap c7 0 0 vdda vdda q7 sky130_fd_sc_hd__dfxtp_1
-xcapture8 ckcap c8 0 0 vdda vdda q8 sky130_fd_sc_hd__dfxtp_1
-xcapture9 ckcap c9 0 0 vdda vdda q9 sky130_fd_sc_hd__dfxtp_1
-xcapture10 ckcap c10 0 0 vdda vdda q10 sky130_fd_sc_hd__dfxtp_1
-xcapture11 ckcap c11 0 0 vdda vdda q11 sky130_fd_sc_hd__dfxtp_1
-xcapture12 ckcap c12 0 0 vdda vdda q12 sky130_fd_sc_hd__dfxtp_1
-xcapture13 ckcap c13 0 0 vdda vdda q13 sky130_fd_sc_hd__dfxtp_1
-xcapture14 ckcap c14 0 0 vdda vdda q14 sky130_fd_sc_hd__dfxtp_1
-xcapture15 ckcap c15 0 0 vdda vdda q15 sky130_fd_sc_hd__dfxtp_1
+* capture flip-flops as their pin loads, 1.68 fF on each d pin and 1.79 fF on each clock pin
+* (liberty, tt), since their kickback reaches x only through the comparators' second stages
+cd1 c1 0 1.68f
+cd2 c2 0 1.68f
+cd3 c3 0 1.68f
+cd4 c4 0 1.68f
+cd5 c5 0 1.68f
+cd6 c6 0 1.68f
+cd7 c7 0 1.68f
+cd8 c8 0 1.68f
+cd9 c9 0 1.68f
+cd10 c10 0 1.68f
+cd11 c11 0 1.68f
+cd12 c12 0 1.68f
+cd13 c13 0 1.68f
+cd14 c14 0 1.68f
+cd15 c15 0 1.68f
+cclock ckcap 0 26.9f
 
 .control
 set num_threads=1
