@@ -9,12 +9,12 @@
 * clock gated by enable at the first cell
 * a plain and gate, because a latch gate draws about 1.8 uA from a running clock in power-down
 xgate clk en vssa vssa vdda vdda ckg sky130_fd_sc_hd__and2_1
-xckbuf ckg vssa vssa vdda vdda ck sky130_fd_sc_hd__clkbuf_4
+xckbuf vdda vssa ckg ck drv_clkbuf4
 xenbuf en vssa vssa vdda vdda rstn sky130_fd_sc_hd__buf_2
 xrenbuf en vssa vssa vdda vdda ren sky130_fd_sc_hd__buf_2
 
 * capture at the rising edge, before the reset pulse
-xcap ck vssa vssa vdda vdda ckcap sky130_fd_sc_hd__clkbuf_4
+xcap vdda vssa ck ckcap drv_clkbuf4
 
 * reset pulse of about 1.5 ns from each rising edge
 * clkdlybuf4s50 rather than dlygate4sd3, whose hvt device fails the model check at ss and 0 C
@@ -32,32 +32,32 @@ xdelay2 delay1 vssa vssa vdda vdda short sky130_fd_sc_hd__buf_1
 * the x reset closes a clkdlybuf later, once the thick-oxide rail switch has opened, and opens as early as before
 xprlate delay1 vssa vssa vdda vdda prlate sky130_fd_sc_hd__clkdlybuf4s25_1
 xprgate delay1 prlate vssa vssa vdda vdda prgate sky130_fd_sc_hd__and2_1
-xpr prgate vssa vssa vdda vdda pr sky130_fd_sc_hd__buf_16
+xpr vdda vssa prgate pr drv_buf16
 xdelay3 short vssa vssa vdda vdda delay3 sky130_fd_sc_hd__buf_1
 xdelay4 delay3 vssa vssa vdda vdda delayed sky130_fd_sc_hd__buf_1
 xdelay5 delayed vssa vssa vdda vdda delay5 sky130_fd_sc_hd__buf_1
 xdelay6 delay5 vssa vssa vdda vdda later sky130_fd_sc_hd__buf_1
 xground delayed later vssa vssa vdda vdda ground sky130_fd_sc_hd__and2_2
-xpb ground vssa vssa vdda vdda pb sky130_fd_sc_hd__buf_16
+xpb vdda vssa ground pb drv_buf16
 xgroundinv ground vssa vssa vdda vdda ground_b sky130_fd_sc_hd__inv_2
-xga ground_b ma vssa vssa vdda vdda ga sky130_fd_sc_hd__nand2_2
-xgb ground_b mb vssa vssa vdda vdda gb sky130_fd_sc_hd__nand2_2
-xgc ground_b mc vssa vssa vdda vdda gc sky130_fd_sc_hd__nand2_2
-xgq ground_b mq vssa vssa vdda vdda gq sky130_fd_sc_hd__nand2_2
+xga vdda vssa ground_b ma ga drv_nand2
+xgb vdda vssa ground_b mb gb drv_nand2
+xgc vdda vssa ground_b mc gc drv_nand2
+xgq vdda vssa ground_b mq gq drv_nand2
 
 * inputs only after the grounds have let go
 xidle reset ground vssa vssa vdda vdda idle_n sky130_fd_sc_hd__nor2_2
-xevaluate idle_n vssa vssa vdda vdda evaluate sky130_fd_sc_hd__buf_4
+xevaluate vdda vssa idle_n evaluate drv_buf4
 xmcal mcal vssa vssa vdda vdda mcal_b sky130_fd_sc_hd__inv_1
-* sr drives the thick-oxide gates of the rail switch driver, so two inv_16 in parallel
+* sr drives the thick-oxide gates of the rail switch driver, so two 16-finger inverters in parallel
 * open the rail switch before the x reset and the plate grounds close
-xsr evaluate mcal_b vssa vssa vdda vdda sr_b sky130_fd_sc_hd__nand2_4
-xsrinv sr_b vssa vssa vdda vdda sr sky130_fd_sc_hd__inv_16
-xsrinv2 sr_b vssa vssa vdda vdda sr sky130_fd_sc_hd__inv_16
-xrf evaluate mcal vssa vssa vdda vdda rf sky130_fd_sc_hd__and2_4
-xra evaluate ma vssa vssa vdda vdda ra_b sky130_fd_sc_hd__nand2_4
-xrb evaluate mb vssa vssa vdda vdda rb_b sky130_fd_sc_hd__nand2_4
-xrc evaluate mc vssa vssa vdda vdda rc_b sky130_fd_sc_hd__nand2_4
+xsr vdda vssa evaluate mcal_b sr_b drv_nand4
+xsrinv vdda vssa sr_b sr drv_inv16
+xsrinv2 vdda vssa sr_b sr drv_inv16
+xrf vdda vssa evaluate mcal rf drv_and4
+xra vdda vssa evaluate ma ra_b drv_nand4
+xrb vdda vssa evaluate mb rb_b drv_nand4
+xrc vdda vssa evaluate mc rc_b drv_nand4
 xrq evaluate mq vssa vssa vdda vdda rq_b sky130_fd_sc_hd__nand2_1
 
 * regulator: vref hold and dummy load while the plates are grounded
