@@ -1,7 +1,6 @@
-.subckt encoder vdda vssa ck c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
-+ code0 code1 code2 code3 k1 k8 k15
+.subckt capture vdda vssa ck c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 k1 k8 k15
 
-* capture
 xcapture1 ck c1 vssa vssa vdda vdda q1 sky130_fd_sc_hd__dfxtp_1
 xcapture2 ck c2 vssa vssa vdda vdda q2 sky130_fd_sc_hd__dfxtp_1
 xcapture3 ck c3 vssa vssa vdda vdda q3 sky130_fd_sc_hd__dfxtp_1
@@ -17,6 +16,15 @@ xcapture12 ck c12 vssa vssa vdda vdda q12 sky130_fd_sc_hd__dfxtp_1
 xcapture13 ck c13 vssa vssa vdda vdda q13 sky130_fd_sc_hd__dfxtp_1
 xcapture14 ck c14 vssa vssa vdda vdda q14 sky130_fd_sc_hd__dfxtp_1
 xcapture15 ck c15 vssa vssa vdda vdda q15 sky130_fd_sc_hd__dfxtp_1
+
+* decisions for the calibration logic
+xtap1 q1 vssa vssa vdda vdda k1 sky130_fd_sc_hd__buf_2
+xtap8 q8 vssa vssa vdda vdda k8 sky130_fd_sc_hd__buf_2
+xtap15 q15 vssa vssa vdda vdda k15 sky130_fd_sc_hd__buf_2
+.ends capture
+
+.subckt encode vdda vssa ck q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ code0 code1 code2 code3
 
 * one-of-n, hot_k = q_k and not q_k+1 and not q_k+2
 * a single low comparator below the highest high one raises no second hot line
@@ -54,9 +62,37 @@ xoutput0 ck bit0 vssa vssa vdda vdda code0 sky130_fd_sc_hd__dfxtp_1
 xoutput1 ck bit1 vssa vssa vdda vdda code1 sky130_fd_sc_hd__dfxtp_1
 xoutput2 ck bit2 vssa vssa vdda vdda code2 sky130_fd_sc_hd__dfxtp_1
 xoutput3 ck bit3 vssa vssa vdda vdda code3 sky130_fd_sc_hd__dfxtp_1
+.ends encode
 
-* decisions for the calibration logic
-xtap1 q1 vssa vssa vdda vdda k1 sky130_fd_sc_hd__buf_2
-xtap8 q8 vssa vssa vdda vdda k8 sky130_fd_sc_hd__buf_2
-xtap15 q15 vssa vssa vdda vdda k15 sky130_fd_sc_hd__buf_2
-.ends
+.subckt encoder vdda vssa ck c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
++ code0 code1 code2 code3 k1 k8 k15
+xcapture vdda vssa ck c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 k1 k8 k15 capture
+xencode vdda vssa ck q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ code0 code1 code2 code3 encode
+.ends encoder
+
+.subckt outputs vdda vssa register0 register1 register2 register3 mvalid o0 o1 o2 o3 o4 o5 n0 n1 n2 n3 n4 s0 s1
++ code0 code1 code2 code3 valid
++ trim_offset0 trim_offset1 trim_offset2 trim_offset3 trim_offset4 trim_offset5
++ trim_rail0 trim_rail1 trim_rail2 trim_rail3 trim_rail4 trim_span0 trim_span1
+
+xcode0 register0 vssa vssa vdda vdda code0 sky130_fd_sc_hd__buf_2
+xcode1 register1 vssa vssa vdda vdda code1 sky130_fd_sc_hd__buf_2
+xcode2 register2 vssa vssa vdda vdda code2 sky130_fd_sc_hd__buf_2
+xcode3 register3 vssa vssa vdda vdda code3 sky130_fd_sc_hd__buf_2
+xvalid mvalid vssa vssa vdda vdda valid sky130_fd_sc_hd__buf_2
+xoffset0 o0 vssa vssa vdda vdda trim_offset0 sky130_fd_sc_hd__buf_2
+xoffset1 o1 vssa vssa vdda vdda trim_offset1 sky130_fd_sc_hd__buf_2
+xoffset2 o2 vssa vssa vdda vdda trim_offset2 sky130_fd_sc_hd__buf_2
+xoffset3 o3 vssa vssa vdda vdda trim_offset3 sky130_fd_sc_hd__buf_2
+xoffset4 o4 vssa vssa vdda vdda trim_offset4 sky130_fd_sc_hd__buf_2
+xoffset5 o5 vssa vssa vdda vdda trim_offset5 sky130_fd_sc_hd__buf_2
+xrail0 n0 vssa vssa vdda vdda trim_rail0 sky130_fd_sc_hd__buf_2
+xrail1 n1 vssa vssa vdda vdda trim_rail1 sky130_fd_sc_hd__buf_2
+xrail2 n2 vssa vssa vdda vdda trim_rail2 sky130_fd_sc_hd__buf_2
+xrail3 n3 vssa vssa vdda vdda trim_rail3 sky130_fd_sc_hd__buf_2
+xrail4 n4 vssa vssa vdda vdda trim_rail4 sky130_fd_sc_hd__buf_2
+xspan0 s0 vssa vssa vdda vdda trim_span0 sky130_fd_sc_hd__buf_2
+xspan1 s1 vssa vssa vdda vdda trim_span1 sky130_fd_sc_hd__buf_2
+.ends outputs

@@ -5,6 +5,20 @@
 + trim_offset0 trim_offset1 trim_offset2 trim_offset3 trim_offset4 trim_offset5
 + trim_rail0 trim_rail1 trim_rail2 trim_rail3 trim_rail4 trim_span0 trim_span1
 
+xcore vdda vssa vrail vref clk enable ckcap q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ mvalid o0 o1 o2 o3 o4 o5 n0 n1 n2 n3 n4 s0 s1 hokdroop_core
+xencode vdda vssa ckcap q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ register0 register1 register2 register3 encode
+xoutputs vdda vssa register0 register1 register2 register3 mvalid o0 o1 o2 o3 o4 o5 n0 n1 n2 n3 n4 s0 s1
++ code0 code1 code2 code3 valid
++ trim_offset0 trim_offset1 trim_offset2 trim_offset3 trim_offset4 trim_offset5
++ trim_rail0 trim_rail1 trim_rail2 trim_rail3 trim_rail4 trim_span0 trim_span1 outputs
+.ends hokdroop
+
+* analog blocks, capture and calibration logic, without the logic after the capture flip-flops
+.subckt hokdroop_core vdda vssa vrail vref clk enable ckcap q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ mvalid o0 o1 o2 o3 o4 o5 n0 n1 n2 n3 n4 s0 s1
+
 xphases vdda vssa clk enable mcal ma mb mc mq msink mdone
 + o0 o1 o2 o3 o4 o5 n0 n1 n2 n3 n4 s0 s1
 + ckcap ckcal rstn sr rf pb ra_b rb_b rc_b rq_b ga gb gc gq pr
@@ -19,8 +33,8 @@ xarray vcmp vssa x span0 span1 span0_b span1_b c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c1
 * the tap tree reaches the amplifier input by a wire, the two ports of one net
 xregulator vdda vssa vref ren rhold rdummy rsink r0 r1 r2 r3 r4 vcmp feedback feedback regulator
 
-xencoder vdda vssa ckcap c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
-+ q0 q1 q2 q3 k1 k8 k15 encoder
+xcapture vdda vssa ckcap c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 k1 k8 k15 capture
 
 * calibration logic
 .model calibration_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
@@ -33,26 +47,6 @@ acalibration [d_clock d_enable d_k1 d_k8 d_k15]
 abridge_out [d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_n4 d_n3 d_n2 d_n1 d_n0 d_s1 d_s0
 + d_mcal d_ma d_mb d_mc d_mq d_sink d_valid d_done]
 + [o5 o4 o3 o2 o1 o0 n4 n3 n2 n1 n0 s1 s0 mcal ma mb mc mq msink mvalid mdone] calibration_out
-
-* outputs
-xcode0 q0 vssa vssa vdda vdda code0 sky130_fd_sc_hd__buf_2
-xcode1 q1 vssa vssa vdda vdda code1 sky130_fd_sc_hd__buf_2
-xcode2 q2 vssa vssa vdda vdda code2 sky130_fd_sc_hd__buf_2
-xcode3 q3 vssa vssa vdda vdda code3 sky130_fd_sc_hd__buf_2
-xvalid mvalid vssa vssa vdda vdda valid sky130_fd_sc_hd__buf_2
-xoffset0 o0 vssa vssa vdda vdda trim_offset0 sky130_fd_sc_hd__buf_2
-xoffset1 o1 vssa vssa vdda vdda trim_offset1 sky130_fd_sc_hd__buf_2
-xoffset2 o2 vssa vssa vdda vdda trim_offset2 sky130_fd_sc_hd__buf_2
-xoffset3 o3 vssa vssa vdda vdda trim_offset3 sky130_fd_sc_hd__buf_2
-xoffset4 o4 vssa vssa vdda vdda trim_offset4 sky130_fd_sc_hd__buf_2
-xoffset5 o5 vssa vssa vdda vdda trim_offset5 sky130_fd_sc_hd__buf_2
-xrail0 n0 vssa vssa vdda vdda trim_rail0 sky130_fd_sc_hd__buf_2
-xrail1 n1 vssa vssa vdda vdda trim_rail1 sky130_fd_sc_hd__buf_2
-xrail2 n2 vssa vssa vdda vdda trim_rail2 sky130_fd_sc_hd__buf_2
-xrail3 n3 vssa vssa vdda vdda trim_rail3 sky130_fd_sc_hd__buf_2
-xrail4 n4 vssa vssa vdda vdda trim_rail4 sky130_fd_sc_hd__buf_2
-xspan0 s0 vssa vssa vdda vdda trim_span0 sky130_fd_sc_hd__buf_2
-xspan1 s1 vssa vssa vdda vdda trim_span1 sky130_fd_sc_hd__buf_2
 
 * wire estimates on the comparator outputs
 cwc1 c1 vssa 5f
@@ -70,4 +64,4 @@ cwc12 c12 vssa 5f
 cwc13 c13 vssa 5f
 cwc14 c14 vssa 5f
 cwc15 c15 vssa 5f
-.ends hokdroop
+.ends hokdroop_core

@@ -48,3 +48,34 @@ def test_deck_expects_each_code(check):
     assert codes[:16] == list(range(16))
     assert codes[16:19] == [2, 3, 3]
     assert deck.count("encoder_misses") == len(check.LEVELS)
+
+
+def test_random_patterns_hold_several_bubbles(check):
+    table = list(check.random_patterns())
+    assert len(table) == check.RANDOM_PATTERNS
+    assert table == list(check.random_patterns())
+    several = [bits for bits, _ in table if sum(1 for k in range(14) if bits[k + 1] and not bits[k]) > 1]
+    assert len(several) > check.RANDOM_PATTERNS // 2
+    assert all(code == check.encode(bits) for bits, code in table)
+
+
+def test_deck_compares_the_model_and_every_output(check):
+    deck = check.deck()
+    assert deck.count("echo misses = ") == len(check.LEVELS)
+    assert deck.count("model_misses") >= 2 * len(check.LEVELS)
+    assert "encoder_logic" in deck and " encode\n" in deck and " outputs\n" in deck
+    for name in check.OUTPUTS:
+        assert f"model_{name}[at]" in deck
+
+
+def test_words_invert_for_two_cycles(check):
+    count = len(check.table())
+    toggle, back = check.toggle_times(count)
+    assert back - toggle == pytest.approx(2 * check.PERIOD)
+    text = check.word_waveform(0, count)
+    assert f" {toggle - 0.05:g}n 0 {toggle + 0.05:g}n {{vdd}}" in text
+    assert f" {back - 0.05:g}n {{vdd}} {back + 0.05:g}n 0" in text
+
+
+def test_committed_deck_is_the_generator_output(check):
+    assert (ROOT / "benches/logic/encoder_check.sp").read_text() == check.deck()
