@@ -1,25 +1,25 @@
-hokdroop monitor: power-down, calibration, code centres, ramp, full-scale steps, power-down again
+hokdroop monitor: power-down, calibration, ramp with the code centres, full-scale steps, power-down again
 
 .include $ROOT/spice/phases.spice
 .include $ROOT/spice/divider.spice
 .include $ROOT/spice/regulator.spice
 .include $ROOT/spice/encoder.spice
 .include $ROOT/spice/hokdroop.spice
+.include $ROOT/spice/encoder_logic.spice
 .options klu
 .model calibration d_cosim simulation="$ROOT/build/cosim/hokdroop_cal.so" delay=50p
 
 * stimulus times in clock periods, with the rising clock edges at k + 0.5 periods
 .param period={1/fclk}
+.param full_run={fclk < 150e6 ? 1 : 0}
 .param t_enable={3*period}
-.param t_centres={157.6*period}
-.param dwell={3*period}
-.param t_ramp={t_centres+16*dwell}
+.param t_ramp={157.6*period}
 .param ramp_cycles=260
 .param t_top={t_ramp+100p+ramp_cycles*period}
-.param t_down={t_centres+16*dwell+263.3*period}
+.param t_down={full_run ? t_top-100p+3.3*period : t_ramp+24*period}
 .param t_up={t_down+24*period}
 .param t_sleep={t_up+8*period}
-.param t_stop={t_sleep+400n}
+.param t_stop={full_run ? t_sleep+400n : t_sleep+2*period}
 .csparam t_stop={t_stop}
 
 * analog supply through 0.2 ohm onto 270 pf of mim decoupling
@@ -30,23 +30,19 @@ xdecap vdda 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=150 m=150
 vref_source vref_source 0 {vref}
 rref vref_source vref 20
 
-* mid-scale through calibration, the centres 1.4175 + 0.035 k V, 1.39 V upwards at 2.24 mV a
-* conversion, then steps between the end centres; code 0 is held until the comparator rail has
-* settled to its low-code level, so that the upward step starts from the worst case
-vrail_source vrail_source 0 pwl(0 1.68 {t_centres} 1.68
-+ {t_centres+100p} 1.4175 {t_centres+1*dwell} 1.4175 {t_centres+1*dwell+100p} 1.4525
-+ {t_centres+2*dwell} 1.4525 {t_centres+2*dwell+100p} 1.4875 {t_centres+3*dwell} 1.4875
-+ {t_centres+3*dwell+100p} 1.5225 {t_centres+4*dwell} 1.5225 {t_centres+4*dwell+100p} 1.5575
-+ {t_centres+5*dwell} 1.5575 {t_centres+5*dwell+100p} 1.5925 {t_centres+6*dwell} 1.5925
-+ {t_centres+6*dwell+100p} 1.6275 {t_centres+7*dwell} 1.6275 {t_centres+7*dwell+100p} 1.6625
-+ {t_centres+8*dwell} 1.6625 {t_centres+8*dwell+100p} 1.6975 {t_centres+9*dwell} 1.6975
-+ {t_centres+9*dwell+100p} 1.7325 {t_centres+10*dwell} 1.7325 {t_centres+10*dwell+100p} 1.7675
-+ {t_centres+11*dwell} 1.7675 {t_centres+11*dwell+100p} 1.8025 {t_centres+12*dwell} 1.8025
-+ {t_centres+12*dwell+100p} 1.8375 {t_centres+13*dwell} 1.8375 {t_centres+13*dwell+100p} 1.8725
-+ {t_centres+14*dwell} 1.8725 {t_centres+14*dwell+100p} 1.9075 {t_centres+15*dwell} 1.9075
-+ {t_centres+15*dwell+100p} 1.9425 {t_ramp} 1.9425 {t_ramp+100p} 1.39
+* mid-scale through calibration, then 1.39 V upwards at 2.24 mV a conversion, which crosses every
+* code centre 1.4175 + 0.035 k V, then steps between the end centres; code 0 is held until the
+* comparator rail has settled to its low-code level, so that the upward step starts from the worst case
+* At 200 MS/s only the step row reads the run, so it calibrates and steps, with the rail held at the
+* top centre for as long as at the low one before the downward step, and ends at power-down.
+.if (fclk > 150e6)
+vrail_source vrail_source 0 pwl(0 1.68 {t_ramp} 1.68 {t_ramp+100p} 1.9425
++ {t_down} 1.9425 {t_down+100p} 1.4175 {t_up} 1.4175 {t_up+100p} 1.9425)
+.else
+vrail_source vrail_source 0 pwl(0 1.68 {t_ramp} 1.68 {t_ramp+100p} 1.39
 + {t_top} {1.39+2.24e-3*ramp_cycles} {t_top+100p} 1.9425
 + {t_down} 1.9425 {t_down+100p} 1.4175 {t_up} 1.4175 {t_up+100p} 1.9425)
+.endif
 rrail vrail_source vrail 5
 
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
@@ -54,30 +50,19 @@ rclk clk_source clk 50
 venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd} {t_sleep} {vdd} {t_sleep+100p} 0)
 renable enable_source enable 50
 
-xdut vdda 0 vrail vref clk enable code0 code1 code2 code3 valid
-+ trim_offset0 trim_offset1 trim_offset2 trim_offset3 trim_offset4 trim_offset5
-+ trim_rail0 trim_rail1 trim_rail2 trim_rail3 trim_rail4 trim_span0 trim_span1 hokdroop
+xdut vdda 0 vrail vref clk enable ckcap q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ mvalid o0 o1 o2 o3 o4 o5 n0 n1 n2 n3 n4 s0 s1 hokdroop_core
 
-* output loads on a supply of their own, outside the measured current
-vload vload 0 {vdd}
-xload0 code0 0 0 vload vload load0 sky130_fd_sc_hd__buf_1
-xload1 code1 0 0 vload vload load1 sky130_fd_sc_hd__buf_1
-xload2 code2 0 0 vload vload load2 sky130_fd_sc_hd__buf_1
-xload3 code3 0 0 vload vload load3 sky130_fd_sc_hd__buf_1
-xload4 valid 0 0 vload vload load4 sky130_fd_sc_hd__buf_1
-xload5 trim_offset0 0 0 vload vload load5 sky130_fd_sc_hd__buf_1
-xload6 trim_offset1 0 0 vload vload load6 sky130_fd_sc_hd__buf_1
-xload7 trim_offset2 0 0 vload vload load7 sky130_fd_sc_hd__buf_1
-xload8 trim_offset3 0 0 vload vload load8 sky130_fd_sc_hd__buf_1
-xload9 trim_offset4 0 0 vload vload load9 sky130_fd_sc_hd__buf_1
-xload10 trim_offset5 0 0 vload vload load10 sky130_fd_sc_hd__buf_1
-xload11 trim_rail0 0 0 vload vload load11 sky130_fd_sc_hd__buf_1
-xload12 trim_rail1 0 0 vload vload load12 sky130_fd_sc_hd__buf_1
-xload13 trim_rail2 0 0 vload vload load13 sky130_fd_sc_hd__buf_1
-xload14 trim_rail3 0 0 vload vload load14 sky130_fd_sc_hd__buf_1
-xload15 trim_rail4 0 0 vload vload load15 sky130_fd_sc_hd__buf_1
-xload16 trim_span0 0 0 vload vload load16 sky130_fd_sc_hd__buf_1
-xload17 trim_span1 0 0 vload vload load17 sky130_fd_sc_hd__buf_1
+* The encoder, output register and output buffers run as logic with their kit cells' input load,
+* and their supply is added by the post script from the encoder check. Their outputs are bridge
+* sources, so the bench's load buffers would draw nothing that a figure reads and are left out.
+xlogic 0 ckcap q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ mvalid o0 o1 o2 o3 o4 o5 n0 n1 n2 n3 n4 s0 s1
++ code0 code1 code2 code3 valid
++ trim_offset0 trim_offset1 trim_offset2 trim_offset3 trim_offset4 trim_offset5
++ trim_rail0 trim_rail1 trim_rail2 trim_rail3 trim_rail4 trim_span0 trim_span1 encoder_logic
+xlogic_load 0 ckcap q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ mvalid o0 o1 o2 o3 o4 o5 n0 n1 n2 n3 n4 s0 s1 encoder_load
 
 .control
 set num_threads=1

@@ -49,8 +49,9 @@ Regulator
    after a downward trim move.
 
 Logic
-   Kit cells gate the clock with ``enable`` in a plain AND gate, generate the reset pulse and the switch
-   drives, capture the comparators on the rising edge and encode them with single-bubble suppression.
+   Kit cells gate the clock with ``enable`` in a plain AND gate and generate the reset pulse, and the
+   project's own inverters and gates, with the kit cells' finger widths, drive the switch lines. Kit
+   cells capture the comparators on the rising edge and encode them with single-bubble suppression.
    The calibration is SystemVerilog, run in ngspice through d_cosim. Through the stock OpenROAD flow on
    sky130hd it becomes 1156 cells, routed with no violation, with 0.40 ns of setup slack at the slow
    Liberty corner and 0.15 ns at the fast one under a 5% derate (flow bench of the clean-clone run of
@@ -370,7 +371,8 @@ Enable
    been simulated.
 
 Outputs
-   Every output drives one sky130_fd_sc_hd__buf_1 in the testbench. ``code[3:0]`` is meaningful only
+   Every output drives one sky130_fd_sc_hd__buf_1 in the encoder check. The monitor testbench reads
+   the outputs of the logic model, which are bridge sources. ``code[3:0]`` is meaningful only
    while ``valid`` is high. The trim outputs show the calibration's state and are read only. There is
    no way to write a trim from outside.
 
@@ -382,7 +384,14 @@ Specification
 The calibration logic draws no supply current in d_cosim, so ``power`` and ``sleep_current`` add the
 flow's estimate for the logic at tt (5.8 uW after ``valid`` and 0.0020 uA of leakage), and the monitor
 testbench prints both parts (``power_analog_mw``, ``power_logic_estimate_mw``, ``sleep_analog_ua``,
-``sleep_logic_estimate_ua``). The estimate was made at tt and is added unchanged at the other corners.
+``sleep_logic_estimate_ua``). The monitor testbench also runs the encoder, output register and output
+buffers as event-driven logic, generated from their kit-cell netlist, so the same figures add their
+supply from the encoder check on the kit cells at tt with a new code every cycle
+(``power_encoder_estimate_mw``, ``sleep_encoder_estimate_ua``, from
+``benches/logic/encoder_estimate.txt``). The encoder check (row ``encoder_model``) compares the kit
+cells with the expected codes and with the logic model on every thermometer code, every single bubble
+and 48 seeded patterns of several bubbles, and the project's tests compare the two netlists' functions
+on all 32768 inputs. Both estimates were made at tt and are added unchanged at the other corners.
 In calibration the logic draws about 1.0 mW (estimate), for about 850 ns after each enable. At
 200 MS/s the calibration at tt lands on ratio trim 22 and rail trim 11, and the INL reaches 1.42 LSB.
 That run serves only the step row.

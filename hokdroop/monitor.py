@@ -17,8 +17,14 @@ SHIFT_CYCLES = 8
 SLEEP_SETTLE = 300e-9
 SLEEP_WINDOW_MIN = 80e-9
 
-# the calibration logic draws no supply in d_cosim, so the power figures add the flow's estimate
+# the calibration logic draws no supply in d_cosim, so the power figures add the flow's estimate, and
+# the encoder, output register and output buffers run as logic, so they add the encoder check's
 LOGIC_ESTIMATE = Path(__file__).resolve().parent.parent / "flow" / "logic_estimate.txt"
+ENCODER_ESTIMATE = Path(__file__).resolve().parent.parent / "benches" / "logic" / "encoder_estimate.txt"
+ENCODER_FIGURES = {"power_converting_uw", "leakage_ua"}
+
+# above this clock rate the run calibrates and steps only
+STEPS_ONLY_FCLK = 150e6
 
 CODE_BITS = [f"v(code{bit})" for bit in range(4)]
 OFFSET_BITS = [f"v(trim_offset{bit})" for bit in range(6)]
@@ -28,21 +34,28 @@ NAMES = ["v(clk)", "v(enable)", "v(vrail_source)", "v(valid)", *CODE_BITS, *OFFS
          *SPAN_BITS, "v(xdut.vcmp)", "i(vdda)"]
 
 
-def logic_estimate(path=None):
-    path = LOGIC_ESTIMATE if path is None else path
+def estimate(path, names):
     if not Path(path).is_file():
         raise RecordError(f"{path} is missing")
     found = {}
     for line in Path(path).read_text().splitlines():
         if line.startswith("#") or not line.strip():
             continue
-        match = re.fullmatch(r"(power_valid_uw|leakage_ua) = ([0-9.eE+-]+)", line.strip())
-        if not match:
+        match = re.fullmatch(r"(\w+) = ([0-9.eE+-]+)", line.strip())
+        if not match or match[1] not in names:
             raise RecordError(f"{path}: {line.strip()!r} is not an estimate line")
         found[match[1]] = float(match[2])
-    if set(found) != {"power_valid_uw", "leakage_ua"}:
-        raise RecordError(f"{path} lacks power_valid_uw or leakage_ua")
+    if set(found) != set(names):
+        raise RecordError(f"{path} lacks {' or '.join(sorted(set(names) - set(found)))}")
     return found
+
+
+def logic_estimate(path=None):
+    return estimate(LOGIC_ESTIMATE if path is None else path, {"power_valid_uw", "leakage_ua"})
+
+
+def encoder_estimate(path=None):
+    return estimate(ENCODER_ESTIMATE if path is None else path, ENCODER_FIGURES)
 
 
 def centre(code):
@@ -148,35 +161,25 @@ def calibration(run):
     return result
 
 
-def plateaus(time, rail, period):
-    # the first stretch of at least two clock periods at each centre, so that a ramp or step passing
-    # through a centre is not read
-    found = {}
-    for code in range(CODES):
-        at_centre = np.abs(rail - centre(code)) < CENTRE_TOLERANCE
-        edges = np.diff(np.concatenate(([0], at_centre.astype(int), [0])))
-        starts, ends = np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1
-        for start, end in zip(starts, ends):
-            if time[end] - time[start] >= 2 * period:
-                found[code] = (time[start], time[end])
-                break
-    return found
-
-
 def centres(run):
+    # each centre reads the code of the ramp conversion whose sampled rail lies nearest it, which is
+    # within half a ramp step; a centre that the ramp passes no nearer than a whole step is an error
     result = {}
-    found = plateaus(run.time, run.record["v(vrail_source)"], run.period)
-    errors = CODES - len(found)
     try:
-        instants, _, codes = run.conversions()
+        _, rails, codes = ramp_window(run)
     except RecordError:
-        instants, codes = np.array([]), np.array([], dtype=int)
-    for code, (start, end) in sorted(found.items()):
-        inside = np.nonzero((instants >= start) & (instants <= end))[0]
-        if len(inside) == 0:
+        rails, codes = np.array([]), np.array([], dtype=int)
+    errors = 0
+    for code in range(CODES):
+        if len(rails) < 2:
             errors += 1
             continue
-        read = int(codes[inside[-1]])
+        distance = np.abs(rails - centre(code))
+        nearest = int(np.argmin(distance))
+        if distance[nearest] > np.median(np.diff(rails)):
+            errors += 1
+            continue
+        read = int(codes[nearest])
         result[f"centre{code}_code"] = read
         if abs(read - code) > 1:
             errors += 1
@@ -314,7 +317,10 @@ def sleep(run):
 def figures(record, vdd, period):
     run = Run(record, vdd, period)
     result, errors = {}, []
-    for part in (calibration, centres, steps, ramp, ripple, sleep):
+    parts = (calibration, centres, steps, ramp, ripple, sleep)
+    if 1 / period > STEPS_ONLY_FCLK:
+        parts = (calibration, steps)
+    for part in parts:
         try:
             result.update(part(run))
         except RecordError as error:
@@ -322,16 +328,19 @@ def figures(record, vdd, period):
 
     # a missing estimate leaves out only the two supply figures that include it
     try:
-        estimate = logic_estimate()
+        logic, encoder = logic_estimate(), encoder_estimate()
     except RecordError as error:
-        errors.append(f"logic estimate: {error}")
+        errors.append(f"estimate: {error}")
         return result, errors
     if "power_analog_mw" in result:
-        result["power_logic_estimate_mw"] = 1e-3 * estimate["power_valid_uw"]
-        result["power_mw"] = result["power_analog_mw"] + result["power_logic_estimate_mw"]
+        result["power_logic_estimate_mw"] = 1e-3 * logic["power_valid_uw"]
+        result["power_encoder_estimate_mw"] = 1e-3 * encoder["power_converting_uw"]
+        result["power_mw"] = (result["power_analog_mw"] + result["power_logic_estimate_mw"]
+                              + result["power_encoder_estimate_mw"])
     if "sleep_analog_ua" in result:
-        result["sleep_logic_estimate_ua"] = estimate["leakage_ua"]
-        result["sleep_ua"] = result["sleep_analog_ua"] + estimate["leakage_ua"]
+        result["sleep_logic_estimate_ua"] = logic["leakage_ua"]
+        result["sleep_encoder_estimate_ua"] = encoder["leakage_ua"]
+        result["sleep_ua"] = result["sleep_analog_ua"] + logic["leakage_ua"] + encoder["leakage_ua"]
     return result, errors
 
 

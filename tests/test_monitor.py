@@ -8,23 +8,23 @@ from hokdroop.record import RecordError, load
 from tests.synthetic import PERIOD, STEP, VDD, write
 
 ESTIMATE_CASE = Path(__file__).parent / "cases" / "logic_estimate.txt"
+ENCODER_CASE = Path(__file__).parent / "cases" / "encoder_estimate.txt"
 
 
 @pytest.fixture(scope="module", autouse=True)
 def known_estimate():
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(monitor, "LOGIC_ESTIMATE", ESTIMATE_CASE)
+        patch.setattr(monitor, "ENCODER_ESTIMATE", ENCODER_CASE)
         yield
 
 
 # the deck's timeline, in clock periods
 ENABLE_ON = 3 * PERIOD
-CENTRES = 157.6 * PERIOD
-DWELL = 3 * PERIOD
-RAMP = CENTRES + 16 * DWELL
+RAMP = 157.6 * PERIOD
 RAMP_CYCLES = 260
 TOP = RAMP + 100e-12 + RAMP_CYCLES * PERIOD
-DOWN = CENTRES + 16 * DWELL + 263.3 * PERIOD
+DOWN = RAMP + 263.3 * PERIOD
 UP = DOWN + 24 * PERIOD
 ENABLE_OFF = UP + 8 * PERIOD
 STOP = ENABLE_OFF + 400e-9
@@ -36,8 +36,7 @@ VCMP = 1.406
 
 
 def rail_source(time):
-    changes = [(0, 1.68)] + [(CENTRES + code * DWELL, monitor.centre(code)) for code in range(16)]
-    changes += [(TOP, monitor.centre(15)), (DOWN, monitor.centre(0)), (UP, monitor.centre(15))]
+    changes = [(0, 1.68), (TOP, monitor.centre(15)), (DOWN, monitor.centre(0)), (UP, monitor.centre(15))]
     rail = np.full_like(time, 1.68)
     for when, value in changes:
         rail = np.where(time >= when, value, rail)
@@ -138,8 +137,8 @@ def test_ideal_run(ideal):
     assert result["ripple_mv"] == pytest.approx(2.0, abs=0.05)
     assert result["power_analog_mw"] == pytest.approx(CONVERTING_MA * VDD, rel=1e-3)
     assert result["sleep_analog_ua"] == pytest.approx(SLEEP_UA, rel=1e-3)
-    assert result["power_mw"] == pytest.approx(CONVERTING_MA * VDD + 0.006, rel=1e-3)
-    assert result["sleep_ua"] == pytest.approx(SLEEP_UA + 0.002, rel=1e-3)
+    assert result["power_mw"] == pytest.approx(CONVERTING_MA * VDD + 0.006 + 0.020, rel=1e-3)
+    assert result["sleep_ua"] == pytest.approx(SLEEP_UA + 0.002 + 0.001, rel=1e-3)
     assert result["vcmp_shift_mv"] == pytest.approx(0, abs=0.01)
 
 
@@ -171,10 +170,30 @@ def test_one_code_off_is_allowed_two_are_not():
     assert result["code_errors"] == 1
 
 
+def ramp_rails():
+    # the rail at each conversion of the ramp, sampled an eighth of a period before its edge
+    edges = np.arange(PERIOD / 2, TOP, PERIOD)
+    instants = edges[edges > RAMP + PERIOD] - PERIOD / 8
+    return 1.39 + 2.24e-3 * (instants - RAMP - 100e-12) / PERIOD
+
+
+@pytest.mark.parametrize("offset,read", [(-0.3e-3, 6), (0.3e-3, 5)])
+def test_centre_reads_the_conversion_nearest_it(offset, read):
+    rails = ramp_rails()
+    nearest = rails[np.argmin(np.abs(rails - monitor.centre(5)))]
+    assert abs(nearest - monitor.centre(5)) < 1.12e-3
+    levels = monitor.ideal(np.arange(1, 16))
+    levels[5] = nearest + offset
+    assert figures(record(levels))["centre5_code"] == read
+
+
 def test_codes_before_valid_are_errors():
-    result = figures(record(valid_on=CENTRES + 3.5 * DWELL))
-    assert result["code_errors"] == 3
-    assert result["wake_ns"] == pytest.approx((CENTRES + 3.5 * DWELL - ENABLE_ON) * 1e9, abs=0.2)
+    valid_on = RAMP + 40 * PERIOD
+    result = figures(record(valid_on=valid_on))
+    assert result["code_errors"] == 2
+    assert "centre1_code" not in result
+    assert result["centre2_code"] == 2
+    assert result["wake_ns"] == pytest.approx((valid_on - ENABLE_ON) * 1e9, abs=0.2)
 
 
 def test_trim_change_after_valid_counts_cycles():
@@ -228,7 +247,7 @@ def test_reversal_is_counted():
 
 @pytest.mark.parametrize("early,late", [(3.0, 5.0), (5.0, 3.0)])
 def test_ripple_takes_the_worst_cycle_in_either_order(early, late):
-    result = figures(record(ripple=[(CENTRES + 20 * PERIOD, early), (RAMP + 100 * PERIOD, late)]))
+    result = figures(record(ripple=[(VALID_ON + 10 * PERIOD, early), (RAMP + 100 * PERIOD, late)]))
     assert result["ripple_mv"] == pytest.approx(2.0 + 5.0, abs=0.05)
 
 
@@ -284,15 +303,30 @@ def test_main_reports_a_missing_setting(tmp_path, monkeypatch):
 
 
 def test_main_leaves_out_the_figures_of_a_missing_part(tmp_path, monkeypatch, capsys):
-    write(tmp_path / "monitor.dat", record(stop=RAMP))
+    write(tmp_path / "monitor.dat", record(stop=DOWN))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_FCLK", "125e6")
     monitor.main()
     output = capsys.readouterr()
     assert "code_errors = 0" in output.out
-    assert "inl_max_lsb" not in output.out
-    assert "no ramp" in output.err
+    assert "inl_max_lsb" in output.out
+    assert "step_cycles" not in output.out
+    assert "no full-scale step" in output.err
+
+
+def test_a_run_without_the_ramp_has_every_centre_wrong(tmp_path):
+    result, errors = monitor.figures(record(stop=RAMP), VDD, PERIOD)
+    assert result["code_errors"] == 16
+    assert any("no ramp" in error for error in errors)
+
+
+def test_fast_clock_run_gives_calibration_and_steps_only():
+    result, errors = monitor.figures(record(), VDD, 1 / 200e6)
+    assert errors == []
+    assert "wake_ns" in result and "step_cycles" in result and "trim_offset" in result
+    for name in ("code_errors", "inl_max_lsb", "ripple_mv", "power_mw", "sleep_ua"):
+        assert name not in result
 
 
 def test_estimate_is_read_strictly(tmp_path):
@@ -303,3 +337,23 @@ def test_estimate_is_read_strictly(tmp_path):
         monitor.logic_estimate(garbled)
     with pytest.raises(RecordError):
         monitor.logic_estimate(tmp_path / "absent.txt")
+
+
+def test_encoder_estimate_is_read_strictly(tmp_path):
+    assert monitor.encoder_estimate() == {"power_converting_uw": 20.0, "leakage_ua": 0.001}
+    for text in ("power_converting_uw = 20\n", "power_converting_uw = 20\nleakage_ua = x\n",
+                 "power_valid_uw = 20\nleakage_ua = 0.001\n"):
+        garbled = tmp_path / "estimate.txt"
+        garbled.write_text(text)
+        with pytest.raises(RecordError):
+            monitor.encoder_estimate(garbled)
+    with pytest.raises(RecordError):
+        monitor.encoder_estimate(tmp_path / "absent.txt")
+
+
+def test_missing_encoder_estimate_leaves_out_the_supply_figures(monkeypatch, tmp_path):
+    monkeypatch.setattr(monitor, "ENCODER_ESTIMATE", tmp_path / "absent.txt")
+    result, errors = monitor.figures(record(), VDD, PERIOD)
+    assert "power_mw" not in result and "sleep_ua" not in result
+    assert "power_analog_mw" in result
+    assert any(error.startswith("estimate") for error in errors)
