@@ -14,8 +14,9 @@ hokdroop monitor: power-down, calibration, ramp with the code centres, full-scal
 .param full_run={fclk < 150e6 ? 1 : 0}
 .param t_enable={3*period}
 .param t_ramp={157.6*period}
-.param ramp_cycles=260
-.param t_top={t_ramp+100p+ramp_cycles*period}
+.param ramp_cycles={full_run ? 260 : 0}
+.param ramp_start={full_run ? 1.39 : 1.9425}
+.param t_top={t_ramp+100p+max(ramp_cycles*period, 100p)}
 .param t_down={full_run ? t_top-100p+3.3*period : t_ramp+24*period}
 .param t_up={t_down+24*period}
 .param t_sleep={t_up+8*period}
@@ -33,16 +34,12 @@ rref vref_source vref 20
 * mid-scale through calibration, then 1.39 V upwards at 2.24 mV a conversion, which crosses every
 * code centre 1.4175 + 0.035 k V, then steps between the end centres; code 0 is held until the
 * comparator rail has settled to its low-code level, so that the upward step starts from the worst case
-* At 200 MS/s only the step row reads the run, so it calibrates and steps, with the rail held at the
-* top centre for as long as at the low one before the downward step, and ends at power-down.
-.if (fclk > 150e6)
-vrail_source vrail_source 0 pwl(0 1.68 {t_ramp} 1.68 {t_ramp+100p} 1.9425
+* At 200 MS/s only the step row reads the run, so the ramp shrinks to a point at the top centre, held
+* for as long as the low one before the downward step, and the run ends at power-down. The deck
+* branches by parameters alone, since an .if block left the kit's capacitor parameters undefined.
+vrail_source vrail_source 0 pwl(0 1.68 {t_ramp} 1.68 {t_ramp+100p} {ramp_start}
++ {t_top} {ramp_start+2.24e-3*ramp_cycles} {t_top+100p} 1.9425
 + {t_down} 1.9425 {t_down+100p} 1.4175 {t_up} 1.4175 {t_up+100p} 1.9425)
-.else
-vrail_source vrail_source 0 pwl(0 1.68 {t_ramp} 1.68 {t_ramp+100p} 1.39
-+ {t_top} {1.39+2.24e-3*ramp_cycles} {t_top+100p} 1.9425
-+ {t_down} 1.9425 {t_down+100p} 1.4175 {t_up} 1.4175 {t_up+100p} 1.9425)
-.endif
 rrail vrail_source vrail 5
 
 vclk clk_source 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
