@@ -392,9 +392,9 @@ supply from the encoder check on the kit cells at tt with a new code every cycle
 cells with the expected codes and with the logic model on every thermometer code, every single bubble
 and 48 seeded patterns of several bubbles, and the project's tests compare the two netlists' functions
 on all 32768 inputs. Both estimates were made at tt and are added unchanged at the other corners.
-In calibration the logic draws about 1.0 mW (estimate), for about 850 ns after each enable. At
-200 MS/s the calibration at tt lands on ratio trim 22 and rail trim 11, and the INL reaches 1.42 LSB.
-That run serves only the step row.
+In calibration the logic draws about 1.0 mW (estimate), for about 850 ns after each enable. The
+200 MS/s run serves only the step row, so the monitor testbench calibrates and steps there and reads no
+ramp.
 
 Plots
 -----

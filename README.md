@@ -61,9 +61,12 @@ Every figure comes from the clean-clone run of .ci/run at commit 05d528c. Each i
 <!-- end of results table -->
 
 The comparator array is simulated as extracted from its layout in every row of the monitor
-configuration. The divider, regulator, phases and encoder are simulated from their schematics with
-junction areas and estimated wire loads, which is why signoff labels those rows "met on the
-schematic". The logic rows come from simulations of the calibration's SystemVerilog. The datasheet
+configuration. The divider, regulator, phases and capture flip-flops are simulated from their
+schematics with junction areas and estimated wire loads, which is why signoff labels those rows "met on
+the schematic". The encoder, output register and output buffers run in the monitor testbench as a logic
+model with their kit cells' input load (`spice/encoder_logic.spice`, written by
+`scripts/encoder_logic.py` from their kit-cell netlist), and the encoder check (row `encoder_model`)
+holds the kit cells to the expected codes and to that model. The logic rows come from simulations of the calibration's SystemVerilog. The datasheet
 (doc/datasheet.rst) gives every row at every corner, and every row not met stands in
 `signoff/pending`. `make datasheet RUN=build/signoff RUN_NAME="..."` rewrites the table above, the
 datasheet's table (doc/rows.rst) and its plots from a finished run, and refuses a run in which a
@@ -72,10 +75,12 @@ binding row has no figure and no entry in `signoff/pending`.
 The calibration chose span code 1 at tt (trims 30 and 10), 0 at ss (rail code 20), 3 at ff (rail code
 7), 1 at sf (rail code 14) and 2 at fs (rail code 21). The ripple misses at ff and fs fall in the cycles
 after the largest moves of `x`, where the change in the array's load discharges the comparator rail
-before the regulator answers. At 200 MS/s the calibration at tt lands on ratio trim 22 and rail trim 11
-with an INL of 1.42 LSB, and that run serves only the step row. The calibration logic draws no supply in
-d_cosim, so the power and power-down figures add the routed logic's estimate from the flow (5.8 uW
-after `valid` and 0.0020 uA of leakage at tt, `flow/logic_estimate.txt`).
+before the regulator answers. The 200 MS/s run serves only the step row, so it calibrates and steps
+and reads no ramp. The calibration logic draws no supply in d_cosim, so the power and power-down
+figures add the routed logic's estimate from the flow (5.8 uW after `valid` and 0.0020 uA of leakage at
+tt, `flow/logic_estimate.txt`), and the encoder check's estimate for the encoder, output register and
+output buffers (16.5 uW with a new code every cycle and 0.0006 uA of leakage at tt,
+`benches/logic/encoder_estimate.txt`).
 
 The behavioural model (`hokdroop/model.py`) takes its parameters from block runs of the model testbench
 at each corner and runs the same calibration as the RTL. In the same CI run, at tt, the testbench also
@@ -101,13 +106,16 @@ make monitor    # netlists, calibration library, array layout, Python environmen
 make test       # unit tests of the measurements, the model and its calibration against the RTL, the tables and plots
 ```
 
-`make monitor` prints each code centre's code (`centre0_code` to `centre15_code`), the wake-up time,
+`make monitor` prints each code centre's code (`centre0_code` to `centre15_code`, read from the ramp's
+conversion nearest each centre), the wake-up time,
 the three trims and every figure of the whole-circuit rows. `make crossings` runs the block benches once
 at the specification's crossings (doc/crossings.rst). `make linearity` runs the model's long records
 (300 mismatch samples and 65,536-sample sine records at every corner) outside CI and writes
 doc/linearity.rst. `make flow` takes the calibration logic through the stock OpenROAD flow on sky130hd
 (doc/flow.rst), and `make logic-estimate` rewrites `flow/logic_estimate.txt`, the logic's power and
-leakage that the monitor's power figures add. CI runs `bash .ci/run`, which installs what it
+leakage that the monitor's power figures add. `make encoder-estimate` rewrites
+`benches/logic/encoder_estimate.txt` from the encoder check at tt, and `make generated` rewrites the
+encoder's logic model, the own driver cells and the encoder check deck from their scripts. CI runs `bash .ci/run`, which installs what it
 uses, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending` and its own wall and CPU minutes.
 
