@@ -17,7 +17,7 @@ hokdroop monitor: power-down, calibration, ramp with the code centres, full-scal
 .param ramp_cycles={full_run ? 260 : 0}
 .param ramp_start={full_run ? 1.39 : 1.9425}
 .param t_top={t_ramp+100p+max(ramp_cycles*period, 100p)}
-.param t_down={full_run ? t_top-100p+3.3*period : t_ramp+24*period}
+.param t_down={full_run ? t_top-100p+3.3*period : t_ramp+24.3*period}
 .param t_up={t_down+24*period}
 .param t_sleep={t_up+8*period}
 .param t_stop={full_run ? t_sleep+400n : t_sleep+2*period}
@@ -35,7 +35,8 @@ rref vref_source vref 20
 * code centre 1.4175 + 0.035 k V, then steps between the end centres; code 0 is held until the
 * comparator rail has settled to its low-code level, so that the upward step starts from the worst case
 * At 200 MS/s only the step row reads the run, so the ramp shrinks to a point at the top centre, held
-* for as long as the low one before the downward step, and the run ends at power-down. The deck
+* for as long as the low one before the downward step, and the run ends at power-down. Both steps keep
+* the phase of the clock that they have at 125 MS/s, 0.4 periods after a rising edge. The deck
 * branches by parameters alone, since an .if block left the kit's capacitor parameters undefined.
 vrail_source vrail_source 0 pwl(0 1.68 {t_ramp} 1.68 {t_ramp+100p} {ramp_start}
 + {t_top} {ramp_start+2.24e-3*ramp_cycles} {t_top+100p} 1.9425

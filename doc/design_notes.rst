@@ -346,3 +346,29 @@ One missing part voided every figure
    When the monitor's post script exited on one part it could not measure, signoff discarded every
    figure of the run. A part that cannot be measured now leaves only its own figures out.
 
+
+Code centres read from the ramp
+   The monitor testbench held the rail at each of the 16 code centres for three cycles, 384 ns of the
+   run. Each centre now reads the code of the ramp conversion whose sampled rail lies nearest it, within
+   half of the 2.24 mV step. On the same tt record the two readings differed only at centre 2 (code 2
+   on the held level, 1 on the ramp), both within one code.
+
+Branch on the clock rate voided the kit's parameters
+   With the 200 MS/s stimulus written as an .if block, ngspice stopped at the kit's capacitor models
+   with their parameters undefined, and .param lines inside either branch took effect whatever the
+   condition. The deck now branches by parameter expressions alone, with one rail source.
+
+Steps at 200 MS/s moved to another clock phase
+   Without the ramp, the first 200 MS/s deck placed both steps 0.1 periods after a rising edge instead
+   of 0.4, and the step read 2.0 cycles instead of 1.7. The steps now keep the phase that they have at
+   125 MS/s.
+
+Encoder check with the logic model on a reduced truncation tolerance
+   The XSPICE devices of the logic model set trtol to 1, and with the default solver the check took
+   577 s at tt. KLU and xtrtol of 7 brought it to 506 s, and a 400 ps step cap in place of the 50 ps
+   output step, which every edge of the stimulus interrupts, to 233 s, with no miss in any run.
+
+Wider step cap saved no time in calibration
+   On a deck that stops after calibration, a 200 ps step cap in place of 100 ps cut the accepted time
+   points by 13% but rejected 8% more and took 2% more CPU time, with the same trims and wake time and
+   a comparator rail shift across valid of 1.74 against 1.88 mV. The monitor keeps 100 ps.
