@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {written by scripts/driver_cells.py} -560 -640 0 0 0.3 0.3 {}
 C {iopin.sym} -560 -560 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -560 -530 0 0 {name=p2 lab=vssa}
 C {ipin.sym} -560 -500 0 0 {name=p3 lab=a}

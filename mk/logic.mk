@@ -21,7 +21,6 @@ logic: $(LOGIC_BENCH) $(LOGIC_DIR)/reset_test.vvp
 
 generated:
 	python3 scripts/encoder_logic.py
-	python3 scripts/driver_cells.py
 	python3 benches/logic/encoder_check.py benches/logic/encoder_check.sp
 
 # the supply of the encoder, output register and output buffers that the monitor's power figures

@@ -1,48 +1,51 @@
-import importlib.util
 import re
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CELLS = sorted((ROOT / "cells").glob("drv_*.sch"))
+DEVICE = re.compile(r"(?s)C \{sky130_fd_pr/(\w+)\.sym\}[^{]*\{(.*?)\}")
 
 
-@pytest.fixture(scope="module")
-def drivers():
-    spec = importlib.util.spec_from_file_location("driver_cells", ROOT / "scripts/driver_cells.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def devices(path):
+    found = {}
+    for symbol, text in DEVICE.findall(path.read_text()):
+        fields = dict(re.findall(r"(\w+)=(\S+)", text))
+        found[fields["name"]] = (symbol, fields)
+    return found
 
 
-def test_committed_schematics_are_the_generator_output(drivers):
-    for name, ports, devices in drivers.CELLS:
-        assert (ROOT / f"cells/{name}.sch").read_text() == drivers.schematic(ports, devices), name
+def test_driver_cells_present():
+    assert [path.stem for path in CELLS] == ["drv_and4", "drv_buf16", "drv_buf4", "drv_clkbuf4",
+                                             "drv_inv16", "drv_nand2", "drv_nand4"]
 
 
-def test_every_device_has_junction_areas_and_a_reason(drivers):
-    for name, _, _ in drivers.CELLS:
-        text = (ROOT / f"cells/{name}.sch").read_text()
-        devices = re.findall(r"(?s)C \{sky130_fd_pr/\w+\.sym\}[^{]*\{(.*?)\}", text)
-        assert devices, name
-        for device in devices:
-            for key in ("ad", "as", "pd", "ps"):
-                assert float(re.search(rf"\b{key}=([0-9.]+)", device)[1]) > 0, (name, key)
-        assert text.count("T {") >= len(devices) + 1
+@pytest.mark.parametrize("path", CELLS, ids=lambda path: path.stem)
+def test_every_device_has_junction_areas_and_a_reason(path):
+    found = devices(path)
+    assert found
+    for name, (_, fields) in found.items():
+        for key in ("ad", "as", "pd", "ps"):
+            assert float(fields[key]) > 0, (path.stem, name, key)
+    assert path.read_text().count("T {") >= len(found)
 
 
-def test_areas_share_diffusions_between_fingers(drivers):
-    one = drivers.areas(1, 0.65)
-    assert one["ad"] == one["as"] == pytest.approx(0.65 * 0.29)
-    sixteen = drivers.areas(16, 0.65)
-    assert sixteen["ad"] == pytest.approx(8 * 0.65 * 0.29)
-    assert sixteen["as"] == pytest.approx(9 * 0.65 * 0.29)
-    assert sixteen["pd"] == pytest.approx(16 * (0.65 + 0.29))
+def width(path, name):
+    return float(devices(path)[name][1]["W"])
 
 
-def test_drive_matches_the_kit_cells(drivers):
-    widths = {name: {device[0]: device[5] * device[6] for device in devices} for name, _, devices in drivers.CELLS}
-    assert widths["drv_inv16"] == {"MN": pytest.approx(10.4), "MP": pytest.approx(16.0)}
-    assert widths["drv_buf16"]["MN2"] == pytest.approx(10.4)
-    assert widths["drv_nand4"]["MNA"] == pytest.approx(2.6)
-    assert widths["drv_clkbuf4"]["MN2"] == pytest.approx(1.68)
+def test_drive_matches_the_kit_cells():
+    cells = {path.stem: path for path in CELLS}
+    assert width(cells["drv_inv16"], "MN") == pytest.approx(10.4)
+    assert width(cells["drv_inv16"], "MP") == pytest.approx(16.0)
+    assert width(cells["drv_buf16"], "MN2") == pytest.approx(10.4)
+    assert width(cells["drv_nand4"], "MNA") == pytest.approx(2.6)
+    assert width(cells["drv_clkbuf4"], "MN2") == pytest.approx(1.68)
+
+
+def test_pull_ups_keep_the_kit_cells_high_threshold_device():
+    for path in CELLS:
+        for name, (symbol, _) in devices(path).items():
+            if symbol.startswith("pfet"):
+                assert symbol == "pfet_01v8_hvt", (path.stem, name)
