@@ -402,3 +402,43 @@ Wider step cap saved no time in calibration
    On a deck that stops after calibration, a 200 ps step cap in place of 100 ps cut the accepted time
    points by 13% but rejected 8% more and took 2% more CPU time, with the same trims and wake time and
    a comparator rail shift across valid of 1.74 against 1.88 mV. The monitor keeps 100 ps.
+
+Merged fingers moved the thresholds at the skew corners
+   The first merged netlist of the array gave each device its summed width with nf set to the finger
+   count. The kit scales the corner shift of the threshold voltage with the instance width, not with
+   the width of a finger, so at sf and fs the trip points of comparators 1, 8 and 15 moved by 2.8 to
+   4.0 mV at ``x`` against Magic's netlist, and at ss thr15 moved by 3.9 mV on the rail. Each merged
+   device now keeps the finger's width and counts its fingers with ``m`` and the kit's ``mult``, which
+   also scales its one mismatch draw by the whole gate area. The array testbench then gives Magic's
+   thresholds and DNL exactly at tt and ss (thr15 1.77712 V and 0.254 LSB at ss).
+
+Extraction refused the file that it was about to build
+   ``signoff extract`` reads the configuration whole and refused it while the merged netlist that its
+   ``extracted`` key names did not exist yet. The key is now an entry of ``[vars]``, which ``make
+   extract`` empties for the extraction.
+
+Width typo no longer reached the model
+   signoff simulates the project's own extraction only where it matches the schematic, so a width
+   typo in the size table that reached the layout alone left the model testbench on a netlist that
+   was refused or stale. The size table feeds the schematic writer and the layout script alike, so
+   the fault's build now rebuilds both, and model_dnl reads 2.10 LSB on the patched copy.
+
+Regulator start-up bench without its sink driver
+   Split from the rail-move transients, the short regulator bench first left the sink input
+   undriven. The operating points failed and the light-load loop-gain cases gave no crossing (-180
+   deg), which the bench reports as such. The sink driver is back with a constant input.
+
+Thresholds from a ramp needed a step limit
+   A transient ramp of ``x`` over the whole array replaces the coarse and fifteen fine DC sweeps.
+   Without a step limit ngspice took 5,000 points at the print step, and a loose limit let the
+   interpolation across a transition of about 1 mV miss by up to 1.4 mV. A 40 us ramp with the step
+   held to 0.5 mV of ``x`` trails the DC grid by 0.035 to 0.066 mV at tt, under 0.005 LSB, and a 20 us
+   ramp with 1 mV steps missed by up to 0.22 mV.
+
+Divider testbench at a wider time step
+   The divider testbench's capture flip-flops became their pin capacitances with no change in any
+   figure (mode difference 0.01261 LSB, ratings 1.85051 V at tt), at two thirds of the CPU time. A
+   100 ps step cap in place of 20 ps halved the time again but moved the mode difference to 0.0199 LSB
+   and read the ratings 4.6 mV lower, since the largest voltage across a pair is a peak that coarser
+   steps miss. The testbench keeps 20 ps. The model testbench's divider sweep runs at 100 ps, and
+   against a 20 ps run of the same deck its ``x`` levels differ by up to 1.0 mV at tt.

@@ -121,7 +121,7 @@ doc/linearity.rst. `make flow` takes the calibration logic through the stock Ope
 (doc/flow.rst), and `make logic-estimate` rewrites `flow/logic_estimate.txt`, the logic's power and
 leakage that the monitor's power figures add. `make encoder-estimate` rewrites
 `benches/logic/encoder_estimate.txt` from the encoder check at tt, and `make generated` rewrites the
-encoder's logic model, the own driver cells and the encoder check deck from their scripts. CI runs `bash .ci/run`, which installs what it
+encoder's logic model and the encoder check deck from their scripts. CI runs `bash .ci/run`, which installs what it
 uses, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending` and its own wall and CPU minutes.
 
@@ -157,13 +157,14 @@ First-stage devices keep the schematic's finger counts and have a dummy poly fin
 
 Magic's netlist of the array has a device for every finger, 716 in all. `make extract` runs `signoff
 extract` and `scripts/merge_fingers.py`, which merges the parallel fingers of each device (same model,
-length and nets, drain and source either way round) into one device of the summed width and junctions
-with nf set to the finger count, and keeps every capacitor. The 264 merged devices match the schematic
-one for one, both configurations simulate them through their `extracted` key, and each takes one
-mismatch draw scaled by its whole area, as in the schematic. The mismatch samples still differ from the
-schematic's, since the draws fall on the devices in another order. The extracted column above is from
-the merged netlist. On Magic's netlist, with a draw for every finger, the 30 samples gave 0.418 LSB.
-Magic extracts 2.06 pF of wiring capacitance in all, 0.32 pF of it on `x`. Each stage1 node gains 9 to
+width, length and nets, drain and source either way round) into one instance of the finger's width,
+counted with `m` and with the kit's `mult`, and keeps every capacitor. The finger's width is kept
+because the kit scales the corner shift of a threshold with the instance width. A device of the summed
+width moved the trip points by up to 4 mV at sf and fs, while the merged netlist gives Magic's figures
+exactly at tt and ss on the array testbench. The 264 merged devices match the schematic, both
+configurations simulate them through their `extracted` key, and each takes one mismatch draw scaled
+by its whole gate area, as in the schematic, so the mismatch samples differ from those of Magic's
+netlist, which has a draw for every finger. Magic extracts 2.06 pF of wiring capacitance in all, 0.32 pF of it on `x`. Each stage1 node gains 9 to
 15 fF, of which 2.6 to 5.5 fF couples back to `x`. That is the largest wiring load in a comparator and
 the likeliest cause of the slower decision, which no run has yet separated.
 
