@@ -280,3 +280,145 @@ are R16 (case 1) and the rows above (cases 2 and 3).
      - divider_modes row: 0.013 LSB at tt, -0.037 at ss, 0.033 at ff against the 0.05 LSB that the
        mid-scale budget gives the residual, after the rail group moved to thick-oxide devices
        (``signoff sim ... divider``, schematic). Met.
+
+Third review
+------------
+
+The landed project was reviewed again once the specification was built: its netlists, layout
+script, calibration logic and benches were read, and the reviewer's own decks were run at tt, ss, ff
+and fs. Findings R26 to R30 and R33 to R35 are repairs of the comparator rail, the array's drawing
+and the divider that stand open in ``signoff/pending``. R31 and R32 are covered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R26
+     - The comparator rail follows the array's load, 15 to 19 mV between low and high codes at ff
+       and fs, and settles over about five cycles after a full-scale step.
+     - serious
+     - Cut the load step at its source and speed the loop for the rest.
+     - Open, listed (``ripple``, ``regulation``).
+   * - R27
+     - The array's supply and ground straps are 1 um metal 1 fed from one end, about 80 ohm.
+     - serious
+     - Wide upper-metal straps fed from both ends, their resistance printed by the layout script.
+     - Open, listed (``supply_straps``).
+   * - R28
+     - With enable low the rail switch stays on, and the off reference switch passes current from
+       ``vrail`` into ``vref``.
+     - serious
+     - Gate the rail switch's drive with enable, and bound the reference's load while converting.
+     - Open, listed (``powerdown_path``).
+   * - R29
+     - The offset trim runs out at fs over temperature, since the array's input charge grew to 5.4 pF.
+     - serious
+     - Re-size the divider against the extracted array, and run the skew corners hot and cold.
+     - Open, listed (``input_charge``, ``crossings``).
+   * - R30
+     - The drawn first-stage fingers keep 0.285 um from gate to diffusion edge, while the schematics
+       set sa, sb and sd to 0.
+     - serious
+     - Dummy gates on the diffusion and the drawn stress values in the netlists.
+     - Open, listed (``stress_parameters``).
+   * - R31
+     - CI took 113 minutes and 653 CPU minutes on 8 cores, which a 2-core machine cannot finish
+       within 120 minutes.
+     - serious
+     - Simulation spent where a row needs it (the levers below).
+     - clean-clone run of ``.ci/run`` at commit 96fe17c: 41 minutes of wall time and 222 CPU minutes
+       on 8 cores, with each part's minutes in the README; a monitor run at 125 MS/s takes 32 to 35
+       minutes against 57 to 69. Open, listed (``ci_time``), since 222 CPU minutes is above both the
+       150 and the 200 that a 2-core machine can finish within 120 minutes.
+   * - R32
+     - The last decisions of each search are taken within a comparator's resolution, so the trims
+       spread in silicon as they do between solver settings.
+     - moderate
+     - The model follows every decision within a comparator's resolution both ways and gives the
+       calibration residual over the trims it reaches, as rows at every corner.
+     - rows ``calibration_residual_inl``, ``calibration_residual_midscale`` and
+       ``calibration_residual_failures`` on the model testbench at every corner, in the same run: worst
+       INL 1.28 LSB at tt, 3.21 at ss, 1.94 at sf, 1.41 at fs and 0.54 at ff; 104 failed paths at ss.
+       Missed at tt, ss, sf and fs, listed.
+   * - R33
+     - Smaller gaps: no sink-on stability case, power from the ramp's average, no limit on the
+       ``vcmp`` shift across valid, the thresholds bench's evaluation window, an unused dummy-load port.
+     - moderate
+     - Each into a row or the pending list.
+     - Open, listed (``row_gaps``).
+   * - R34
+     - At tt and 200 MS/s the calibration lands on trims with an INL of 1.42 LSB.
+     - moderate
+     - A later mode. The 200 MS/s run now calibrates and steps only, for the stretch step row.
+     - Open, outside the specification's rows.
+   * - R35
+     - The revised plan's load-regulation budget did not meet the ripple row.
+     - moderate
+     - The plan now derives the bound and cuts the load step at its source.
+     - Open, listed (``ripple``).
+
+Simulation-cost changes
+-----------------------
+
+Before the simulation cost was cut, a review read the specification, the plan and the landed
+netlists and benches, and ran decks of its own at every corner, looking for what each planned change
+would break or hide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - C1
+     - The array's fingers merged into one device of the summed width with nf. The kit scales the
+       corner shift of the threshold with the instance width, so trip points moved by 2.8 to 4.0 mV at
+       ``x`` at sf and fs, and 2.2 mV of span at ss, against Magic's netlist.
+     - moderate
+     - Each merged device keeps the finger's width and counts its fingers with ``m`` and the kit's
+       ``mult``, which also scales its one mismatch draw by the whole gate area.
+     - array testbench on the merged netlist: Magic's thresholds and DNL exactly at tt and ss (thr15
+       1.77712 V, 0.254 LSB at ss, ``signoff sim``, extracted). Fixed.
+   * - C2
+     - Thresholds read from the 4 mV coarse sweep alone miss the fine ones by up to 1.15 mV at ``x``,
+       alternating between neighbours, so DNL would read 0.125 LSB against 0.035.
+     - moderate
+     - Keep a step of 0.5 mV of ``x`` or finer around every threshold.
+     - thresholds testbench: one 40 us ramp of ``x`` with the step held to 0.5 mV, within 0.07 mV of
+       the DC grid at tt (design notes). Fixed.
+   * - C3
+     - An output register simulated as logic with the default 1 ns gate delays reads the step 0.09
+       cycle late at 125 MS/s and 0.14 cycle late at 200 MS/s.
+     - moderate
+     - The logic model takes the register's and buffers' delays from the kit cells.
+     - the logic model's delays; step rows in the clean-clone run (README). Fixed.
+   * - C4
+     - At 200 MS/s a code-0 hold of 24 periods before the upward step is 120 ns, too short for the
+       rail to settle to its low-code level.
+     - moderate
+     - Hold code 0 for as long in time as at 125 MS/s.
+     - Open. The hold stays 24 periods, as in the earlier deck, and only the stretch step row, which
+       gates nothing, reads that run.
+   * - C5
+     - A model ramp of 17.6 mV a conversion quantises the transition levels to 0.145 LSB RMS, which
+       would leave the agreement row little margin.
+     - moderate
+     - At most 8.8 mV a conversion.
+     - the model ramp keeps 4.4 mV, an eighth of an LSB. Holds.
+
+The review also checked these and found them to hold:
+
+- The own phase drivers keep their edges and the order of the plate grounds, the ``x`` reset and the
+  rail switch at ss and ff, and their hvt pull-ups keep the power-down leakage of the kit cells.
+- The encoder's taps to the calibration logic keep at least 0.2 ns of margin at ff.
+- The staircase saw nothing that the ramp's conversions do not, since ``x`` and the plates are reset
+  every cycle.
+- The split regulator bench keeps every start-up case, the array and the product's hold timing.
