@@ -438,15 +438,24 @@ def with_decision(tmp_path, decision):
     return model.load(write(tmp_path / "decision.txt", synthetic.synthetic(decision=decision)))
 
 
-def test_unresolved_band_edges(tmp_path):
+def unresolved_at(tmp_path):
+    # comparator 8 moved so that x at offset code 25 lies the given overdrive above its trip point
     params = with_decision(tmp_path, 1e-3)
     x = params.x_calibration("middle", 25)
     trip = params.trip_points(params.vcmp(20), 1)[7]
 
-    def answers(overdrive):
+    def unresolved(overdrive):
         offsets = np.zeros(15)
         offsets[7] = x - overdrive - trip
-        return model.Unresolved(params.shifted(offsets)).answers("middle", 8, 25, 20, 1)
+        return model.Unresolved(params.shifted(offsets))
+    return unresolved
+
+
+def test_unresolved_band_edges(tmp_path):
+    unresolved = unresolved_at(tmp_path)
+
+    def answers(overdrive):
+        return unresolved(overdrive).answers("middle", 8, 25, 20, 1)
 
     assert answers(1e-3 + 1e-6) == (True,)
     assert answers(1e-3 - 1e-6) == (False, True)
@@ -464,15 +473,11 @@ def test_search_outcomes_known_set():
 
 
 def test_decision_just_outside_the_resolution_does_not_branch(tmp_path):
-    params = with_decision(tmp_path, 1e-3)
-    x = params.x_calibration("middle", 25)
-    trip = params.trip_points(params.vcmp(20), 1)[7]
+    unresolved = unresolved_at(tmp_path)
 
     def outcomes(overdrive):
-        offsets = np.zeros(15)
-        offsets[7] = x - overdrive - trip
-        unresolved = model.Unresolved(params.shifted(offsets))
-        return model.search_outcomes(lambda t: unresolved.answers("middle", 8, t, 20, 1))
+        band = unresolved(overdrive)
+        return model.search_outcomes(lambda t: band.answers("middle", 8, t, 20, 1))
 
     assert outcomes(1e-3 + 1e-6) == {25: 1}
     assert outcomes(1e-3 - 1e-6) == {24: 1, 25: 1}
