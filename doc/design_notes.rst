@@ -372,3 +372,17 @@ Wider step cap saved no time in calibration
    On a deck that stops after calibration, a 200 ps step cap in place of 100 ps cut the accepted time
    points by 13% but rejected 8% more and took 2% more CPU time, with the same trims and wake time and
    a comparator rail shift across valid of 1.74 against 1.88 mV. The monitor keeps 100 ps.
+
+Own switch drivers took more time points
+   The own switch drivers, one multi-finger device a side with junction areas, replace 228 kit-cell
+   devices in the phases. Over the first 500 ns of the monitor at tt, with the kit-cell encoder in both
+   runs, they raised the accepted time points by 8% and the rejected ones by 44%, around the edges of
+   the rail switch, the x reset and the plate grounds, and the run took 378 s against 425 s with the
+   kit cells (that run shared the machine with more simulations). Every phase edge stayed within 45 ps
+   of its time with the kit cells.
+
+Logic model's input bridges add time points
+   Each threshold crossing at an input bridge of the encoder's logic model queues an event that the
+   analog solver must reach, about 1.75 time points a crossing in a small deck. With the clock crossing
+   twice a cycle, the monitor at tt took 4.5% more time points over its first 500 ns than with the
+   kit-cell encoder. Equal bridge thresholds did not change the count.
