@@ -24,7 +24,6 @@ CELLS = {
     "dfxtp_1": ("logic_register", ["D", "CLK"], set(), "Q"),
     "buf_2": ("logic_buffer", ["A"], set(), "X"),
 }
-SUPPLY_PINS = {"VGND", "VNB", "VPB", "VPWR"}
 
 # chosen so that the encoder check at tt gives the kit cells' delays within 20 ps, the clock to a
 # code pin and valid's word to its pin, at half the supply into a kit buf_1 load
