@@ -166,7 +166,7 @@ def deck():
         out.append("rusage all")
         out.append("let half_supply = 0.5 * mean(v(vdda))")
         if not suffix:
-            out += measures(count, enable_off, stop)
+            out += measures(count, stop)
         out.append(f"linearize {saved} k1 k8 k15 vdda")
         out.append("compose expected values " + " ".join(str(code) for _, code in rows))
         for k in (1, 8, 15):
@@ -224,7 +224,7 @@ def deck():
     return "\n".join(out) + "\n"
 
 
-def measures(count, enable_off, stop):
+def measures(count, stop):
     # the supply of the encoder, output register and output buffers with a new code every cycle,
     # then in power-down with the clock gated off
     start = FIRST_EDGE + 2 * PERIOD
