@@ -442,3 +442,17 @@ Divider testbench at a wider time step
    and read the ratings 4.6 mV lower, since the largest voltage across a pair is a peak that coarser
    steps miss. The testbench keeps 20 ps. The model testbench's divider sweep runs at 100 ps, and
    against a 20 ps run of the same deck its ``x`` levels differ by up to 1.0 mV at tt.
+
+Own switch drivers took more time points
+   The own switch drivers, one multi-finger device a side with junction areas, replace 228 kit-cell
+   devices in the phases. Over the first 500 ns of the monitor at tt, with the kit-cell encoder in both
+   runs, they raised the accepted time points by 8% and the rejected ones by 44%, around the edges of
+   the rail switch, the x reset and the plate grounds, and the run took 378 s against 425 s with the
+   kit cells (that run shared the machine with more simulations). Every phase edge stayed within 45 ps
+   of its time with the kit cells.
+
+Logic model's input bridges add time points
+   Each threshold crossing at an input bridge of the encoder's logic model queues an event that the
+   analog solver must reach, about 1.75 time points a crossing in a small deck. With the clock crossing
+   twice a cycle, the monitor at tt took 4.5% more time points over its first 500 ns than with the
+   kit-cell encoder. Equal bridge thresholds did not change the count.
