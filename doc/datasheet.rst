@@ -55,7 +55,7 @@ Logic
    The calibration is SystemVerilog, run in ngspice through d_cosim. Through the stock OpenROAD flow on
    sky130hd it becomes 1156 cells, routed with no violation, with 0.40 ns of setup slack at the slow
    Liberty corner and 0.15 ns at the fast one under a 5% derate (flow bench of the clean-clone run of
-   ``.ci/run`` at commit 05d528c, OpenSTA on the routed logic, doc/flow.rst).
+   ``.ci/run`` at commit 96fe17c, OpenSTA on the routed logic, doc/flow.rst).
 
 Ports
 -----
@@ -268,7 +268,7 @@ trims with those of the RTL in Icarus for the same decisions. The rail's load re
 logic's settling waits are not modelled. The noise figures are estimates from .noise, because
 ngspice has no periodic noise analysis.
 
-.. list-table:: Model figures at each corner, from the model testbench in the clean-clone run of ``.ci/run`` at commit 05d528c (model view)
+.. list-table:: Model figures at each corner, from the model testbench in the clean-clone run of ``.ci/run`` at commit 96fe17c (model view)
    :header-rows: 1
 
    * - Corner
@@ -279,49 +279,52 @@ ngspice has no periodic noise analysis.
      - ENOB, 10 MHz sine
      - kT/C, comparator noise at ``x``
    * - tt
-     - 28, 12, 1
-     - 0.07 LSB
-     - 0.29 LSB
+     - 26, 13, 1
+     - 0.05 LSB
+     - 0.17 LSB
      - 0.15 LSB
-     - 3.88
+     - 3.95
      - 12.5 uV, 34 uV
    * - ss
      - 26, 21, 0
      - 0.17 LSB
-     - 0.42 LSB
-     - 0.08 LSB
-     - 3.81
+     - 0.41 LSB
+     - 0.05 LSB
+     - 3.84
      - 11.2 uV, 27 uV
    * - ff
-     - 16, 12, 3
+     - 18, 10, 3
      - 0.29 LSB
-     - 0.56 LSB
-     - 0.36 LSB
-     - 3.78
+     - 0.35 LSB
+     - 0.07 LSB
+     - 3.77
      - 14.7 uV, 53 uV
    * - sf
      - 38, 17, 1
      - 0.09 LSB
-     - 0.15 LSB
-     - 0.04 LSB
-     - 3.93
+     - 0.19 LSB
+     - 0.09 LSB
+     - 3.92
      - 12.5 uV, 32 uV
    * - fs
-     - 20, 6, 1
-     - 0.15 LSB
-     - 0.55 LSB
-     - 0.28 LSB
-     - 3.74
+     - 18, 8, 1
+     - 0.11 LSB
+     - 0.42 LSB
+     - 0.16 LSB
+     - 3.88
      - 12.5 uV, 40 uV
 
 The calibration residual is the larger of the mid-scale error and the span error after calibration.
-Over 30 fixed-seed mismatch samples at tt, drawn from the measured sigma, the model's worst DNL is
-0.49 LSB, its worst INL 0.57 LSB, and every sample calibrates. At tt the testbench also runs the
-analog blocks on the model's trims over a ramp of 4.4 mV a conversion, and the 15 transition levels
-lie 0.10 LSB RMS and 0.18 LSB at worst from the model's (``model_agreement``). The model's trims are
-not those that the logic chooses on transistors in the monitor testbench at every corner (see the
-wake-up table), because the model leaves out the rail's load regulation and settling. ``make
-linearity`` runs the long records and writes doc/linearity.rst.
+Over 30 fixed-seed mismatch samples at tt, drawn from the measured sigma, the model's worst DNL is 0.53
+LSB, its worst INL 0.60 LSB, and every sample calibrates. At tt the testbench also runs the analog
+blocks on the model's trims over a ramp of 4.4 mV a conversion, read from the capture flip-flops, and
+the 15 transition levels lie 0.069 LSB RMS and 0.17 LSB at worst from the model's
+(``model_agreement``). The model's trims are not those that the logic chooses on transistors in the
+monitor testbench at every corner (see the wake-up table), because the model leaves out the rail's load
+regulation and settling. The worst INL and mid-scale error over every trim set that the searches reach
+when each decision within a comparator's resolution goes either way are rows of their own
+(``calibration_residual_inl`` and ``calibration_residual_midscale``), missed at tt, ss, sf and fs.
+``make linearity`` runs the long records and writes doc/linearity.rst.
 
 Power-down
 ----------
@@ -402,7 +405,7 @@ Plots
 .. figure:: transfer.png
 
    Transfer after calibration, from the ramp of 2.24 mV a conversion in the monitor testbench at tt.
-   Clean-clone run of ``.ci/run`` at commit 05d528c, comparator array extracted, other blocks
+   Clean-clone run of ``.ci/run`` at commit 96fe17c, comparator array extracted, other blocks
    schematic.
 
 .. figure:: inl.png
