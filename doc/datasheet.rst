@@ -187,7 +187,7 @@ reference on 14 units plus the half-step capacitor, against comparator 8, sets t
 
 The wake time and the final trims depend on the corner.
 
-.. list-table:: Wake-up at each corner
+.. list-table:: Wake-up at each corner, monitor testbench in the clean-clone run of ``.ci/run`` at commit 96fe17c
    :header-rows: 1
 
    * - Corner
@@ -201,31 +201,31 @@ The wake time and the final trims depend on the corner.
      - 30
      - 10
      - 1
-     - 2.0 mV
+     - 1.9 mV
    * - ss
-     - 949 ns
+     - 989 ns
      - 26
      - 20
      - 0
      - 0.6 mV
    * - ff
-     - 1004 ns
-     - 21
-     - 7
+     - 1012 ns
+     - 22
+     - 6
      - 3
-     - 3.9 mV
+     - 4.0 mV
    * - sf
-     - 916 ns
+     - 804 ns
      - 41
      - 14
      - 1
      - 0.2 mV
    * - fs
-     - 940 ns
+     - 941 ns
      - 7
      - 21
      - 2
-     - 2.2 mV
+     - 2.8 mV
 
 A search that ends on code 0 or 63 (the rail or the reference missing or out of range) restarts the
 calibration with ``valid`` low. A second move clamped at rail code 0 or 31, or a second round whose
