@@ -130,14 +130,15 @@ encoder's logic model and the encoder check deck from their scripts. CI runs `ba
 uses, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending` and its own wall and CPU minutes.
 
-The clean-clone run of `.ci/run` at commit 96fe17c, with an empty HOME on 8 cores, took 41 minutes of
-wall time and 222 CPU minutes, against 113 minutes and 653 CPU minutes at commit 05d528c. That is
-still above the 30 minutes of wall time that CI aims at and the 150 CPU minutes (200 at most) that a
-2-core machine needs to finish within 120 minutes, so it stands in `signoff/pending` as `ci_time`.
+The clean-clone run of `.ci/run` at commit 96fe17c, with an empty HOME on 8 cores, took
+41 minutes of wall time and 222 CPU minutes, against 113 minutes and 653 CPU minutes at commit
+05d528c. That is still above the budget of 30 minutes on 8 cores and 150 CPU minutes (200 at most),
+which a 2-core machine needs to finish within 120 minutes, so it stands in `signoff/pending` as
+`ci_time`.
 The table gives each part's minutes from the times of its runs' logs in that run, where every run is
-one ngspice thread. The machine also carried two development simulations during the run, so the
-minutes are a little above the runs' own CPU time, and they add up to more than the 222 CPU minutes
-that the shell counted for the whole run.
+one ngspice thread. The machine also carried two development simulations during the run, so the minutes
+are a little above the runs' own CPU time, and they add up to more than the 222 CPU minutes that the
+shell counted for the whole run.
 
 | Part | Runs | Minutes in all | Longest run |
 |---|---|---|---|
