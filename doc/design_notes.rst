@@ -456,3 +456,13 @@ Logic model's input bridges add time points
    analog solver must reach, about 1.75 time points a crossing in a small deck. With the clock crossing
    twice a cycle, the monitor at tt took 4.5% more time points over its first 500 ns than with the
    kit-cell encoder. Equal bridge thresholds did not change the count.
+
+INL and mid-scale moved by one ramp step at tt
+   With the encoder as logic, the own drivers, the centres read from the ramp and the merged array
+   together, the monitor at tt kept its trims (30/10/1) and wake time (852 ns), but INL went from
+   0.651 to 0.587 LSB and the mid-scale error from 0.115 to 0.051 LSB. Both moved by 0.064 LSB, one
+   ramp step of 2.24 mV, at transitions 1, 5, 8 and 10. The levers were not run one at a time over
+   the whole deck, so the cause is not separated between the circuit changes and the ramp starting
+   384 ns earlier. The run-to-run spread of these figures has not been measured. Power reads 2.434 mW
+   against 2.430 mW, since the encoder check's estimate (16.5 uW) is above the 12.1 uW that the kit
+   cells drew in the earlier transistor run.
