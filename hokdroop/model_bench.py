@@ -28,35 +28,24 @@ SIGMA_SPAN = 1
 START_CYCLES = 30
 RAMP_STEP = model.LSB / 8
 RAMP_MARGIN = 0.75 * model.LSB
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / \
-    "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 KIT_NAME = re.compile(r"sky130_fd_sc_hd__[a-z0-9_]+")
 
 # CPU seconds of the simulations, by group
 SPENT = Counter()
 
 
-def kit_cells(folder):
-    # signoff hands a command only the project's cells, so the standard cells that the decks and
-    # the block wrappers name are copied from the kit
+def check_kit_cells(folder):
+    # the standard cells come from signoff's netlist as their extracted layouts, so every one that
+    # the decks and the block wrappers name must be in the bench's cell list
     wanted = set()
     for path in [*DECKS.glob("*.sp"), *(ROOT / "spice").glob("*.spice")]:
         wanted.update(KIT_NAME.findall(path.read_text()))
-    if not KIT_CELLS.is_file():
-        raise RecordError(f"{KIT_CELLS} is missing")
-    kept, inside = [], False
-    for line in KIT_CELLS.read_text().splitlines():
-        fields = line.split()
-        if fields[:1] == [".subckt"] and fields[1] in wanted:
-            inside = True
-            wanted.discard(fields[1])
-        if inside:
-            kept.append(line)
-            if fields[:1] == [".ends"]:
-                inside = False
-    if wanted:
-        raise RecordError(f"the kit has no {', '.join(sorted(wanted))}")
-    (folder / "kit_cells.spice").write_text("\n".join(kept) + "\n")
+    netlist = (folder / "cells.spice").read_text()
+    defined = set(re.findall(r"(?im)^\.subckt\s+(sky130_fd_sc_hd__[a-z0-9_]+)\s", netlist))
+    missing = sorted(wanted - defined)
+    if missing:
+        raise RecordError(f"cells.spice has no {', '.join(missing)}; list them in the bench's cells")
 
 
 def parameter_lines(values):
@@ -79,7 +68,6 @@ def simulate(folder, deck, run, values, header="header.spice", group="sweeps"):
     text = text.replace("$ROOT", str(ROOT))
     text = text.replace(".include header.spice", f".include {header}")
     text = text.replace(".include parameters.spice", f".include {run}.parameters.spice")
-    text = text.replace(".include cells.spice", ".include cells.spice\n.include kit_cells.spice")
     (folder / f"{run}.parameters.spice").write_text(parameter_lines(values))
     (folder / f"{run}.sp").write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
@@ -117,7 +105,7 @@ def mismatch_header(folder, seed):
 
 def spice_start(folder):
     # the kit's start-up settings, which signoff gives its own decks but not a command's runs
-    spinit = KIT_CELLS.parents[3] / "libs.tech" / "ngspice" / "spinit"
+    spinit = KIT / "libs.tech" / "ngspice" / "spinit"
     if not spinit.is_file():
         raise RecordError(f"{spinit} is missing")
     (folder / ".spiceinit").write_text(spinit.read_text() + "set num_threads=1\nset norefvalue\n")
@@ -214,7 +202,7 @@ def main(arguments):
         if not (folder / name).is_file():
             raise RecordError(f"{name} is missing from {folder}")
     spice_start(folder)
-    kit_cells(folder)
+    check_kit_cells(folder)
     (folder / "compatibility.cmd").write_text((ROOT / "benches" / "compatibility.cmd").read_text())
 
     sweeps = block_sweeps(folder, corner, short)

@@ -84,3 +84,22 @@ def test_ramp_settings_cover_the_levels():
     assert settings["rail_start"] == pytest.approx(LEVELS[0] - 0.75 * model.LSB)
     assert top >= LEVELS[-1] + 0.75 * model.LSB > top - STEP
     assert settings["rail_step"] == pytest.approx(0.035 / 8)
+
+
+def kit_netlist(path, skip=None):
+    names = set()
+    for deck in [*model_bench.DECKS.glob("*.sp"), *(model_bench.ROOT / "spice").glob("*.spice")]:
+        names.update(model_bench.KIT_NAME.findall(deck.read_text()))
+    names.discard(skip)
+    path.write_text("".join(f".subckt {name} A VGND VNB VPB VPWR X\n.ends\n" for name in sorted(names)))
+
+
+def test_every_kit_cell_of_the_decks_in_the_netlist_passes(tmp_path):
+    kit_netlist(tmp_path / "cells.spice")
+    model_bench.check_kit_cells(tmp_path)
+
+
+def test_a_kit_cell_missing_from_the_netlist_fails(tmp_path):
+    kit_netlist(tmp_path / "cells.spice", skip="sky130_fd_sc_hd__dfxtp_1")
+    with pytest.raises(RecordError, match="dfxtp_1"):
+        model_bench.check_kit_cells(tmp_path)
