@@ -25,8 +25,9 @@ Divider
    25 units of cap_mim_m3_1 (1.0 pF) hold every capacitance on the comparator input ``x``: 10 units for
    the rail or the reference, three groups of 2 units for the reference, a half-step capacitor, a 6-bit
    trim bank, one fixed unit and the comparators' own input charge (5.4 pF at tt on the extracted
-   array). Every top plate stays on ``x``. Each cycle begins with a reset pulse of about 1.5 ns in
-   which the inputs open, ``x`` is held at ground and the bottom plates are grounded. For the rest of
+   array). Every top plate stays on ``x``. Each cycle begins with a reset pulse of about 1.4 ns at tt
+   (1.7 ns at ss, 1.2 ns at ff) in which the inputs open, ``x`` is held at ground and the bottom plates
+   are grounded. For the rest of
    the cycle the rail (through two thick-oxide g5v0d10v5 PMOS switches) or the reference (through an
    lvt switch on vdda levels behind a native 3.3 V cascode) drives the bottom plates, so that ``x``
    settles to 0.4 of the rail. The reset is the only switch on ``x``, which makes the charge the same
@@ -49,9 +50,12 @@ Regulator
    after a downward trim move.
 
 Logic
-   Kit cells gate the clock with ``enable`` in a plain AND gate and generate the reset pulse, and the
-   project's own inverters and gates, with the kit cells' finger widths, drive the switch lines. Kit
-   cells capture the comparators on the rising edge and encode them with single-bubble suppression.
+   Kit cells gate the clock with ``enable`` in a plain AND gate and shape the reset pulse, whose length
+   comes from the project's own delay cell of long-channel inverters, so that it spreads over the
+   corners about as little as the plates' discharge. The project's own inverters and gates, with the
+   kit cells' finger widths, drive the switch lines. Kit cells capture the comparators on the rising
+   edge and encode them with single-bubble suppression. Every kit cell is simulated from its extracted
+   layout.
    The calibration is SystemVerilog, run in ngspice through d_cosim. Through the stock OpenROAD flow on
    sky130hd it becomes 1156 cells, routed with no violation, with 0.40 ns of setup slack at the slow
    Liberty corner and 0.15 ns at the fast one under a 5% derate (flow bench of the clean-clone run of
@@ -444,7 +448,7 @@ The comparator rail ripple exceeds 3.5 mV at ff and fs (4.07 and 4.64 mV), where
 span codes 3 and 2 and the change in the array's load after the largest moves of ``x`` discharges the
 rail before the regulator answers. The rail moves with the array's load by up to 8 mV between code 0
 and code 15 at ss, through the regulator's output resistance of 25 to 90 ohm. At ss the array decides
-in 3.2 to 3.6 ns against 3 ns on the schematic, and the extracted array is 0.54 ns slower at tt. The
-plate's settling margin at ss is 0.61 ns. The model's calibration lands on other trims than the logic
+in 3.2 to 3.6 ns against 3 ns on the schematic, and the extracted array is 0.54 ns slower at tt. At
+ss and a 1.40 V rail the plate comes within 0.1 LSB of the rail 0.25 ns before the capture edge. The model's calibration lands on other trims than the logic
 on transistors at tt, ff and fs, because it leaves out the rail's load regulation. Only the comparator
 array is drawn. These items stand in ``signoff/pending``.

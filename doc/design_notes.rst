@@ -64,6 +64,34 @@ Thick-oxide rail switch opened after the plate grounds closed
    0.030 LSB. The thick-oxide switch is slower at ss and 0 C (0.78 mA per 100 um in saturation
    against 6.75 mA for pfet_01v8), so the plate's settling margin at ss fell to 0.61 ns.
 
+Reference and low rail unsettled at the capture edge at ss
+   With the kit cells' layout parasitics (see Benches) the reset pulse and the delay chain behind it
+   close the rail and reference switches 4.69 ns after the clock at ss instead of 3.54 ns. The
+   reference path, through the 20 ohm source, the lvt switch (27 ohm at ss) and the native cascode
+   (17 ohm), settles with a time constant of about 0.6 ns and was still rising at the capture edge:
+   the divider testbench read -0.295 LSB between the modes at ss. The thick-oxide rail path at a
+   1.44 V rail was short as well, +0.325 LSB for 12 units against that rail. The pulse built from
+   the kit's delay cells lasted 1.77 times as long at ss as at ff, while the plates' discharge, which
+   sets it, takes about 1.3 times as long, so a pulse long enough at ff wasted most of a nanosecond
+   at ss. The pulse now comes from an own cell of six skewed inverters whose slow devices are 0.9 um
+   long, so that their current follows mobility: the pulse lasts 1.66 ns at ss, 1.36 ns at tt and
+   1.22 ns at ff. The plate grounds close two buffers and open one buffer earlier, and the ``rf``
+   driver has four times the output width. The switches now close 3.60 ns after the clock at ss, and
+   the divider testbench reads -0.026, 0.009 and 0.012 LSB at ss, tt and ff, and +0.004 LSB for 12
+   units against 1.44 V at ss (``signoff sim``, array extracted, kit cells with their layout
+   parasitics).
+
+   Measured on the way, in the divider testbench at ss: wider switches alone (twice and four times
+   the lvt switch and the cascode, with a driver for the larger gate) reached only -0.078 and -0.070
+   LSB, since the 20 ohm source and the group's charge remain, and a four times wider gate behind the
+   old driver gave -0.22 LSB because the switch opened later. Twice the switch and cascode with the
+   fourth kit delay cell removed and one buffer fewer gave -0.035 LSB, but doubled the off switch's
+   leak from the rail into ``vref`` while converting at the top of the range (+0.092 LSB for 16 units
+   against 1.92 V at ff, against +0.046), left the low end at +0.284 LSB, and the monitor at ss then
+   read 3.7 cycles for the upward step and 0.97 LSB of INL. Removing a further kit delay cell moved ff
+   to +0.14 LSB, since the plates no longer emptied, and ``rf`` from a three-input NOR, to skip two
+   stages, gave +0.053 LSB at ff through its slow stacked pull-up.
+
 Comparators
 -----------
 
@@ -297,6 +325,23 @@ Transition levels moved with the logic around the capture flip-flops
 
 Benches
 -------
+
+Kit cells simulated from their bare netlists
+   Every testbench took the sky130_fd_sc_hd cells from the kit's SPICE netlist, which has no
+   junction areas or wiring, so the cells ran faster than their extracted layouts: in the divider
+   testbench at ss the reset pulse lasted 1.85 ns with the bare cells and 2.57 ns with the extracted
+   ones. Every testbench with a reset pulse built from them therefore saw a longer evaluation than
+   the circuit has. The configurations now name each kit cell with its extracted layout, and the
+   model testbench takes them from signoff's netlist. The array's configuration keeps the bare cells,
+   which stand there only as DC loads and static span drivers of a DC sweep.
+
+Logic model delays from the bare kit cells
+   With the layout parasitics the output register's clock to a code pin grew from 367 to 415 ps
+   rising and from 360 to 463 ps falling, against the logic model's delays, which had been fitted to
+   the bare cells. The model's register delays were refitted (rise 88 ps, fall 104 ps after a 143 ps
+   clock delay), and the encoder check at tt then reads the model within 4 ps of the kit cells on the
+   code pins. The encoder check's supply estimate rose from 16.5 to 32.6 uW, since the wiring of
+   the kit cells now switches with them.
 
 Command runs without the kit's start-up file
    The model testbench runs ngspice itself, and its first divider deck stopped on the native

@@ -422,3 +422,43 @@ The review also checked these and found them to hold:
 - The staircase saw nothing that the ramp's conversions do not, since ``x`` and the plates are reset
   every cycle.
 - The split regulator bench keeps every start-up case, the array and the product's hold timing.
+
+Phase timing with the kit cells' layout parasitics
+--------------------------------------------------
+
+Before the phases were changed for the kit cells' layout parasitics, a review read the
+specification, the plan and the netlists, ran its own divider decks (12 and 16 units, the
+crossings) and timed the pulse path, looking for what the first proposed repair would break.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - P1
+     - Twice the reference switch and cascode double the off switch's leak from the rail into
+       ``vref`` while converting: 16 units against 1.92 V at ff read +0.092 LSB (+0.046 before),
+       +0.304 LSB at ff, 1.71 V and 100 C.
+     - serious
+     - The switch and cascode keep their sizes; the settling comes from the phase timing.
+     - divider testbench with 16 units against 1.92 V at ff: +0.050 LSB, the earlier leak, which
+       stands open (``powerdown_path``).
+   * - P2
+     - The low end stays broken at ss: 12 units against a 1.44 V rail read +0.284 LSB, with the
+       thick-oxide rail switch 5.7 mV short at the capture edge.
+     - serious
+     - The reset pulse comes from an own delay cell of long-channel inverters whose delay spreads
+       1.36 times from ff to ss, and the plate grounds move earlier; the switches close 3.60 ns after
+       the clock at ss.
+     - divider testbench, 12 units against 1.44 V at ss: +0.004 LSB. Fixed.
+   * - P3
+     - The flow's output deadline (3.3, 1.9 and 1.25 ns) came from the bare cells and the longer
+       pulse.
+     - moderate
+     - The deadline is the x reset's release after the logic's clock, from the phases testbench with
+       the kit cells' layout parasitics at each Liberty corner: 2.9, 1.9 and 1.35 ns.
+     - ``make flow``: setup slack 0.074 ns, hold slack 0.160 ns, no violation. Met.

@@ -38,14 +38,16 @@ Constraints
      - 0.2 to 1.5 ns after the rising edge, buf_2 driver, taken on the falling edge
    * - ``outputs[20:0]``
      - trims, group selections, sink, valid, done
-     - settled by the end of the reset pulse, 15 fF load
+     - settled before the x reset releases ``x``, 15 fF load
 
 The reset release passes two registers before the sequence leaves its hold, so removal at the
-reset input is not timed. The outputs must settle inside the reset pulse that follows the rising
-edge. That pulse ends 3.3 ns after the clock at the slow corner, 1.9 ns at typical and 1.25 ns at
-the fast corner (the phases block's kit cells in OpenSTA), and each corner is timed against its
-own figure. The flow itself is given the fast figure. Every check carries a 5% derate, early and
-late, on cells and nets.
+reset input is not timed. The outputs change inside the reset pulse that follows the rising edge
+and must settle before the x reset releases ``x``, since a trim switch that moves later puts its
+charge on ``x``. The x reset releases 2.91 ns after the logic's clock at the slow corner, 1.91 ns at
+typical and 1.35 ns at the fast corner (phases testbench, ``signoff sim signoff/hokdroop.toml phases``
+at each Liberty corner's process, supply and temperature, kit cells with their layout parasitics),
+and each corner is timed against its own figure. The flow itself is given the fast figure. Every
+check carries a 5% derate, early and late, on cells and nets.
 
 Figures
 -------

@@ -26,16 +26,18 @@ set_input_delay -clock clk -min 0.2 $reset_port
 # its hold, and every other register is held to its reset value until then.
 set_false_path -hold -from $reset_port
 
-# Group selections and trims change inside the reset pulse that follows the rising edge,
-# and must have settled before it ends. The pulse ends 3.3 ns after the clock with the
-# phases block's kit cells at the slow corner and 1.25 ns at the fast one. The flow, which
-# has both corners loaded, is given the fast figure.
-array set pulse_end {slow 3.3 fast 1.25 typical 1.9 flow 1.25}
+# Group selections and trims change inside the reset pulse that follows the rising edge, and
+# must have settled before the x reset lets x go, since a trim switch that moves later puts its
+# charge on x. The phases testbench, with the kit cells' layout parasitics at each Liberty
+# corner's process, supply and temperature, releases the x reset 2.91 ns after this clock at the
+# slow corner, 1.91 ns at typical and 1.35 ns at the fast one. The flow, which has both corners
+# loaded, is given the fast figure.
+array set x_release {slow 2.9 fast 1.35 typical 1.9 flow 1.35}
 set corner flow
 if {[info exists ::env(HOKDROOP_CORNER)]} {
   set corner $::env(HOKDROOP_CORNER)
 }
-set_output_delay -clock clk -max [expr {8 - $pulse_end($corner)}] [all_outputs]
+set_output_delay -clock clk -max [expr {8 - $x_release($corner)}] [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
 set_timing_derate -early 0.95

@@ -25,10 +25,12 @@ CELLS = {
     "buf_2": ("logic_buffer", ["A"], set(), "X"),
 }
 
-# chosen so that the encoder check at tt gives the kit cells' delays within 20 ps, the clock to a
-# code pin and valid's word to its pin, at half the supply into a kit buf_1 load
+# chosen so that the encoder check at tt gives the kit cells' delays, with their layout parasitics,
+# within 20 ps, the clock to a code pin and valid's word to its pin, at half the supply into a kit
+# buf_1 load
 REGISTER_DELAY_PS = 143
-REGISTER_RISE_PS = 40
+REGISTER_RISE_PS = 88
+REGISTER_FALL_PS = 104
 BUFFER_RISE_PS = 14
 BUFFER_FALL_PS = 46
 OUTPUT_EDGE_PS = 100
@@ -131,7 +133,7 @@ def model(netlists, kit_pin_lists, loads):
         ".model logic_nand d_nand rise_delay=1p fall_delay=1p input_load=1f",
         f".model logic_register d_dff clk_delay={REGISTER_DELAY_PS}p"
         " set_delay=1p reset_delay=1p ic=0",
-        f"+ rise_delay={REGISTER_RISE_PS}p fall_delay=1p data_load=1f clk_load=1f",
+        f"+ rise_delay={REGISTER_RISE_PS}p fall_delay={REGISTER_FALL_PS}p data_load=1f clk_load=1f",
         f".model logic_buffer d_buffer rise_delay={BUFFER_RISE_PS}p fall_delay={BUFFER_FALL_PS}p input_load=1f",
         "",
     ]

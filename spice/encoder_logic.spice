@@ -11,7 +11,7 @@
 .model logic_nor d_nor rise_delay=1p fall_delay=1p input_load=1f
 .model logic_nand d_nand rise_delay=1p fall_delay=1p input_load=1f
 .model logic_register d_dff clk_delay=143p set_delay=1p reset_delay=1p ic=0
-+ rise_delay=40p fall_delay=1p data_load=1f clk_load=1f
++ rise_delay=88p fall_delay=104p data_load=1f clk_load=1f
 .model logic_buffer d_buffer rise_delay=14p fall_delay=46p input_load=1f
 
 abridge_in [ck q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 mvalid o0 o1 o2 o3 o4 o5 n0 n1 n2

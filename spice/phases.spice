@@ -16,27 +16,22 @@ xrenbuf en vssa vssa vdda vdda ren sky130_fd_sc_hd__buf_2
 * capture at the rising edge, before the reset pulse
 xcap vdda vssa ck ckcap drv_clkbuf4
 
-* reset pulse of about 1.5 ns from each rising edge
-* clkdlybuf4s50 rather than dlygate4sd3, whose hvt device fails the model check at ss and 0 C
-xlong1 ck vssa vssa vdda vdda long1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xlong2 long1 vssa vssa vdda vdda long2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xlong3 long2 vssa vssa vdda vdda long3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xlong4 long3 vssa vssa vdda vdda long sky130_fd_sc_hd__clkdlybuf4s25_1
+* reset pulse from each rising edge; its delay cell spreads over the corners about as
+* little as the plates' discharge does, so ff keeps time to empty them and ss a long evaluation
+xlong vdda vssa ck long dly_pulse
 xlonginv long vssa vssa vdda vdda long_b sky130_fd_sc_hd__inv_1
 xpulse ck long_b vssa vssa vdda vdda reset sky130_fd_sc_hd__and2_2
 
 * inputs open first, then the x reset, then the plate grounds, which must have emptied the plates
-* well before the x reset lets go; on the way out the grounds follow the x reset by 0.15 ns
+* well before the x reset lets go; on the way out the grounds follow the x reset by two buffers
 xdelay1 reset vssa vssa vdda vdda delay1 sky130_fd_sc_hd__buf_1
 xdelay2 delay1 vssa vssa vdda vdda short sky130_fd_sc_hd__buf_1
 * the x reset closes a clkdlybuf later, once the thick-oxide rail switch has opened, and opens as early as before
 xprlate delay1 vssa vssa vdda vdda prlate sky130_fd_sc_hd__clkdlybuf4s25_1
 xprgate delay1 prlate vssa vssa vdda vdda prgate sky130_fd_sc_hd__and2_1
 xpr vdda vssa prgate pr drv_buf16
-xdelay3 short vssa vssa vdda vdda delay3 sky130_fd_sc_hd__buf_1
-xdelay4 delay3 vssa vssa vdda vdda delayed sky130_fd_sc_hd__buf_1
-xdelay5 delayed vssa vssa vdda vdda delay5 sky130_fd_sc_hd__buf_1
-xdelay6 delay5 vssa vssa vdda vdda later sky130_fd_sc_hd__buf_1
+xdelay3 short vssa vssa vdda vdda delayed sky130_fd_sc_hd__buf_1
+xdelay4 delayed vssa vssa vdda vdda later sky130_fd_sc_hd__buf_1
 xground delayed later vssa vssa vdda vdda ground sky130_fd_sc_hd__and2_2
 xpb vdda vssa ground pb drv_buf16
 xgroundinv ground vssa vssa vdda vdda ground_b sky130_fd_sc_hd__inv_2
@@ -54,7 +49,7 @@ xmcal mcal vssa vssa vdda vdda mcal_b sky130_fd_sc_hd__inv_1
 xsr vdda vssa evaluate mcal_b sr_b drv_nand4
 xsrinv vdda vssa sr_b sr drv_inv16
 xsrinv2 vdda vssa sr_b sr drv_inv16
-xrf vdda vssa evaluate mcal rf drv_and4
+xrf vdda vssa evaluate mcal rf drv_and16
 xra vdda vssa evaluate ma ra_b drv_nand4
 xrb vdda vssa evaluate mb rb_b drv_nand4
 xrc vdda vssa evaluate mc rc_b drv_nand4

@@ -65,9 +65,13 @@ Every figure comes from the clean-clone run of .ci/run at commit 96fe17c. Each i
 <!-- end of results table -->
 
 The comparator array is simulated as extracted from its layout in every row of the monitor
-configuration. The divider, regulator, phases and capture flip-flops are simulated from their
+configuration. The project's own cells of the divider, regulator and phases are simulated from their
 schematics with junction areas and estimated wire loads, which is why signoff labels those rows "met on
-the schematic". The encoder, output register and output buffers run in the monitor testbench as a logic
+the schematic". The kit's standard cells (the phases' gates and buffers, the capture flip-flops and the
+regulator's enable gates) are simulated from their own extracted layouts in every testbench of the
+monitor configuration, since the kit's bare netlists carry no junction areas or wiring and run faster
+than the cells do. The array's configuration keeps the bare netlists, where the kit cells are only the
+DC loads and static span drivers of a DC sweep. The encoder, output register and output buffers run in the monitor testbench as a logic
 model with their kit cells' input load (`spice/encoder_logic.spice`, written by
 `scripts/encoder_logic.py` from their kit-cell netlist), and the encoder check (row `encoder_model`)
 holds the kit cells to the expected codes and to that model. The logic rows come from simulations of
@@ -84,7 +88,7 @@ before the regulator answers. The 200 MS/s run serves only the step row, so it c
 and reads no ramp. The calibration logic draws no supply in d_cosim, so the power and power-down
 figures add the routed logic's estimate from the flow (5.8 uW after `valid` and 0.0020 uA of leakage at
 tt, `flow/logic_estimate.txt`), and the encoder check's estimate for the encoder, output register and
-output buffers (16.5 uW with a new code every cycle and 0.0006 uA of leakage at tt,
+output buffers (32.6 uW with a new code every cycle and 0.0007 uA of leakage at tt,
 `benches/logic/encoder_estimate.txt`).
 
 The behavioural model (`hokdroop/model.py`) takes its parameters from block runs of the model testbench
@@ -124,7 +128,9 @@ at the specification's crossings (doc/crossings.rst). `make linearity` runs the 
 (300 mismatch samples and 65,536-sample sine records at every corner) outside CI and writes
 doc/linearity.rst. `make flow` takes the calibration logic through the stock OpenROAD flow on sky130hd
 (doc/flow.rst), and `make logic-estimate` rewrites `flow/logic_estimate.txt`, the logic's power and
-leakage that the monitor's power figures add. `make encoder-estimate` rewrites
+leakage that the monitor's power figures add. The flow times the logic's outputs against the x
+reset's release, which `signoff sim signoff/hokdroop.toml phases` measures at each Liberty corner's
+process, supply and temperature (`--at`); no row reads that testbench, so CI does not run it. `make encoder-estimate` rewrites
 `benches/logic/encoder_estimate.txt` from the encoder check at tt, and `make generated` rewrites the
 encoder's logic model and the encoder check deck from their scripts. CI runs `bash .ci/run`, which installs what it
 uses, runs the tests and then `signoff run` on each configuration in `signoff/`, and prints
