@@ -339,8 +339,12 @@ and an NMOS holds ``vcmp`` at ground so that the comparator outputs do not float
 280 ns to discharge after ``enable`` falls, and the supply current settles after that. The power-down
 current is 0.020 uA at tt and 27 C with the clock running: 0.018 uA measured on the analog blocks and
 kit cells, and 0.0020 uA of the calibration logic's leakage, which is the flow's estimate because
-d_cosim draws no supply current. Every enable starts a full calibration, and the trims are not kept
-across power-down.
+d_cosim draws no supply current. That figure is ``vdda`` alone: with ``enable`` low the rail switch
+stays on, and the rail still feeds ``vref`` through the off reference switch, 5.3 uA at tt and 114 uA
+at ff, 100 C and a 1.96 V rail, so the reference source and the rail's sleep current must allow for
+it. Every enable starts a full calibration, and the trims are not kept across power-down. The trims
+hold the specification's rows at the temperature and supply at which the calibration ran. After the
+temperature has moved, lower and raise ``enable`` to calibrate again.
 
 Integration
 -----------
@@ -351,7 +355,9 @@ testbench, which are given below. Other conditions have not been simulated.
 Reference
    ``vref`` is driven through 20 ohm. In calibration the reference groups draw a charge pulse each
    cycle and must settle to 0.1 LSB within the sample phase, and that time constant counts the 20 ohm,
-   so the source impedance must stay at or below it. Place the reference's decoupling beside the pin.
+   so the source impedance must stay at or below it. Do not place a capacitor at the ``vref`` pin. The
+   calibration draws a charge pulse from ``vref`` each cycle that must settle through the source
+   impedance, and a capacitor there holds the pin at the average load, which shifts every transition.
    The regulator takes ``vref`` from an internal hold capacitor that is connected to the pin once a
    cycle, so the pin's load in conversion does not move ``vcmp``.
 
@@ -375,7 +381,8 @@ Enable
    change only while ``clk`` is low, to avoid a short clock pulse. The testbench raises ``enable``
    once, 24 ns after the start with ``vcmp`` discharged and as ``clk`` falls, and lowers it while
    ``clk`` is high. Other edge timings, and a return to high before ``vcmp`` has discharged, have not
-   been simulated.
+   been simulated. Hold ``enable`` low while ``vdda`` comes up. The logic has no power-on reset, and
+   with ``enable`` high at power-up ``valid`` and the trims can come up in any state.
 
 Outputs
    Every output drives one sky130_fd_sc_hd__buf_1 in the encoder check. The monitor testbench reads
@@ -387,6 +394,10 @@ Specification
 -------------
 
 .. include:: rows.rst
+
+The ``step`` figures come from a rail step 0.4 of a cycle after a rising clock edge. A step that
+arrives later in the evaluation, too late for the plates and the comparators to settle before the
+next edge, is converted a cycle later, so it can take one cycle more.
 
 The calibration logic draws no supply current in d_cosim, so ``power`` and ``sleep_current`` add the
 flow's estimate for the logic at tt (5.8 uW after ``valid`` and 0.0020 uA of leakage), and the monitor
@@ -453,4 +464,6 @@ after the upward full-scale step, so the step row misses there. At ss the array 
 3.6 ns against 3 ns on the schematic, and the extracted array is 0.54 ns slower at tt. At ss and a
 1.40 V rail the plate comes within 0.1 LSB of the rail 0.25 ns before the capture edge. The model's
 calibration lands on other trims than the logic on transistors at tt, ff and fs, because it leaves
-out the rail's load regulation. Only the comparator array is drawn. These items stand in ``signoff/pending``.
+out the rail's load regulation. In power-down the rail feeds ``vref`` through the off reference
+switch (5.3 uA at tt, 114 uA at ff, 100 C and a 1.96 V rail), so power-down holds a DC path from the
+rail. Only the comparator array is drawn. These items stand in ``signoff/pending``.
