@@ -70,7 +70,7 @@ clean:
 -include $(wildcard mk/*.mk)
 
 # the specification's crossings, once and outside CI: each block's shortest bench
-CROSSINGS := ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high
+CROSSINGS := ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high,ss_hot_low,ff_cold_high
 
 .PHONY: crossings
 crossings: all venv

@@ -75,11 +75,12 @@ Reference and low rail unsettled at the capture edge at ss
    sets it, takes about 1.3 times as long, so a pulse long enough at ff wasted most of a nanosecond
    at ss. The pulse now comes from an own cell of six skewed inverters whose slow devices are 0.9 um
    long, so that their current follows mobility: the pulse lasts 1.66 ns at ss, 1.36 ns at tt and
-   1.22 ns at ff. The plate grounds close two buffers and open one buffer earlier, and the ``rf``
-   driver has four times the output width. The switches now close 3.60 ns after the clock at ss, and
-   the divider testbench reads -0.026, 0.009 and 0.012 LSB at ss, tt and ff, and +0.004 LSB for 12
-   units against 1.44 V at ss (``signoff sim``, array extracted, kit cells with their layout
-   parasitics).
+   1.22 ns at ff. The plate grounds close two buffers and open one buffer earlier. The switches now
+   close about 3.6 ns after the clock at ss, and the divider testbench reads -0.033, 0.009 and 0.011
+   LSB at ss, tt and ff (``signoff sim``), and a copy of it run by hand with 12 units against 1.44 V
+   reads -0.010 LSB at ss (array extracted, kit cells with their layout parasitics). Because the
+   cell's current follows mobility, the pulse is longest hot: at ss, 1.71 V and 100 C the divider
+   testbench reads -0.062 LSB (``make crossings``), which stands open.
 
    Measured on the way, in the divider testbench at ss: wider switches alone (twice and four times
    the lvt switch and the cascode, with a driver for the larger gate) reached only -0.078 and -0.070
@@ -90,7 +91,21 @@ Reference and low rail unsettled at the capture edge at ss
    against 1.92 V at ff, against +0.046), left the low end at +0.284 LSB, and the monitor at ss then
    read 3.7 cycles for the upward step and 0.97 LSB of INL. Removing a further kit delay cell moved ff
    to +0.14 LSB, since the plates no longer emptied, and ``rf`` from a three-input NOR, to skip two
-   stages, gave +0.053 LSB at ff through its slow stacked pull-up.
+   stages, gave +0.053 LSB at ff through its slow stacked pull-up. An ``rf`` driver with four times
+   the output width gained 0.007 LSB at ss but closed the reference switch before the regulator's
+   hold switch had opened at ff, so the held reference took in the reference's droop, and it was
+   taken out again.
+
+Offset trim switched after the x reset had let go
+   The calibration logic's outputs reach the phases block 2.6 ns after its clock at the slow Liberty
+   corner (ss, 100 C, 1.60 V), and the offset trim's buf_1 and inv_1 took about 1 ns more to swing
+   the bank's 30 and 60 um switch gates. A trim word that reaches the bank after the x reset has let
+   go puts the switches' charge on ``x``: with the shorter pulse, a change from 31 to 32 and back at
+   that arrival left 0.09 and 0.23 LSB. Bits 2 and 3 now have buf_2 and inv_2 drivers and bits 4 and
+   5 buf_4 and inv_4, which cross in 0.22 ns at the slow corner, the x reset lets go a buffer after
+   the pulse ends, and the flow times the outputs against the x reset's release less those 0.22 ns.
+   Switched 0.2 ns before the release, the bank still leaves 0.07 and 0.13 LSB, and 1.1 ns before it
+   0.01 LSB, so the residue stands open (``trim_settling``).
 
 Comparators
 -----------

@@ -445,20 +445,62 @@ crossings) and timed the pulse path, looking for what the first proposed repair 
        +0.304 LSB at ff, 1.71 V and 100 C.
      - serious
      - The switch and cascode keep their sizes; the settling comes from the phase timing.
-     - divider testbench with 16 units against 1.92 V at ff: +0.050 LSB, the earlier leak, which
-       stands open (``powerdown_path``).
+     - a copy of the divider testbench, run by hand with 16 units against 1.92 V at ff: +0.049 LSB,
+       the earlier leak, which stands open (``powerdown_path``).
    * - P2
      - The low end stays broken at ss: 12 units against a 1.44 V rail read +0.284 LSB, with the
        thick-oxide rail switch 5.7 mV short at the capture edge.
      - serious
      - The reset pulse comes from an own delay cell of long-channel inverters whose delay spreads
-       1.36 times from ff to ss, and the plate grounds move earlier; the switches close 3.60 ns after
-       the clock at ss.
-     - divider testbench, 12 units against 1.44 V at ss: +0.004 LSB. Fixed.
+       1.36 times from ff to ss, and the plate grounds move earlier; the switches close about 3.6 ns
+       after the clock at ss.
+     - a copy of the divider testbench, run by hand with 12 units against 1.44 V at ss: -0.010 LSB.
+       Fixed.
    * - P3
      - The flow's output deadline (3.3, 1.9 and 1.25 ns) came from the bare cells and the longer
        pulse.
      - moderate
-     - The deadline is the x reset's release after the logic's clock, from the phases testbench with
-       the kit cells' layout parasitics at each Liberty corner: 2.9, 1.9 and 1.35 ns.
-     - ``make flow``: setup slack 0.074 ns, hold slack 0.160 ns, no violation. Met.
+     - The deadline is the x reset's release after the logic's clock less the trim drivers' delay,
+       from the phases testbench with the kit cells' layout parasitics at each Liberty corner: 2.83,
+       1.84 and 1.28 ns (P4).
+     - logic_setup_slack row on ``make flow``. Met.
+
+A second review read the changed phases with the long-channel delay cell and ran its own decks of the
+phases, divider and regulator's hold devices at the corners, the crossings and the Liberty corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - P4
+     - The x reset now releases 0.85 ns earlier at the slow Liberty corner while the logic's outputs
+       arrive as before, and the offset trim's buf_1 and inv_1 take about 1 ns to swing the bank: a
+       trim change from 31 to 32 and back 2.45 ns after the clock left 0.09 and 0.23 LSB on ``x``
+       (0.10 LSB before the change).
+     - serious
+     - buf_2 and inv_2 drivers on bits 2 and 3, buf_4 and inv_4 on bits 4 and 5 (0.22 ns at the slow
+       corner), the x reset released a buffer after the pulse ends, and the flow's deadline less the
+       drivers' delay.
+     - the same deck with the new drivers: 0.07 and 0.13 LSB when the bank switches 0.2 ns before the
+       release, 0.01 LSB at 1.1 ns. Open (``trim_settling``).
+   * - P5
+     - An ``rf`` driver with four times the output width closed the reference switch before the
+       regulator's hold switch had opened (46 ps before at ff), so the held reference took in the
+       reference's droop, 8.35 mV of ``vcmp`` between conversion and calibration at ff against 6.71.
+     - moderate
+     - The ``rf`` driver keeps its earlier size.
+     - the review's ordering deck: the hold opens 61, 112 and 176 ps before the reference switch
+       closes at ff, tt and ss. Fixed.
+   * - P6
+     - The delay cell's current follows mobility, so its pulse is longest hot: at ss, 1.71 V and
+       100 C, which no corner or crossing ran, the divider read -0.041 LSB and 12 units against
+       1.44 V -0.048 LSB, and 4 of 12 mismatch samples lay beyond -0.05.
+     - moderate
+     - ss, 1.71 V, 100 C and ff, 1.89 V, 0 C added to the crossings.
+     - ``make crossings``: -0.062 LSB at ss, 1.71 V and 100 C, 0.010 LSB at ff, 1.89 V and 0 C.
+       Open, listed (``crossings``).

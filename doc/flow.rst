@@ -38,16 +38,20 @@ Constraints
      - 0.2 to 1.5 ns after the rising edge, buf_2 driver, taken on the falling edge
    * - ``outputs[20:0]``
      - trims, group selections, sink, valid, done
-     - settled before the x reset releases ``x``, 15 fF load
+     - due before the trim drivers must switch, 15 fF load
 
 The reset release passes two registers before the sequence leaves its hold, so removal at the
-reset input is not timed. The outputs change inside the reset pulse that follows the rising edge
-and must settle before the x reset releases ``x``, since a trim switch that moves later puts its
-charge on ``x``. The x reset releases 2.91 ns after the logic's clock at the slow corner, 1.91 ns at
-typical and 1.35 ns at the fast corner (phases testbench, ``signoff sim signoff/hokdroop.toml phases``
-at each Liberty corner's process, supply and temperature, kit cells with their layout parasitics),
-and each corner is timed against its own figure. The flow itself is given the fast figure. Every
-check carries a 5% derate, early and late, on cells and nets.
+reset input is not timed. The outputs change inside the reset pulse that follows the rising edge,
+and the offset trim's drivers must have switched the bank before the x reset releases ``x``, since a
+bank switch that moves later puts its charge on ``x``. The x reset releases 3.05 ns after the logic's
+clock at the slow corner, 2.00 ns at typical and 1.41 ns at the fast corner, and the trim drivers
+take 0.22, 0.16 and 0.13 ns of that, so the outputs are due 2.83, 1.84 and 1.28 ns after the clock
+(phases testbench, ``signoff sim signoff/hokdroop.toml phases`` at each Liberty corner's process,
+supply and temperature, kit cells with their layout parasitics). Each corner is timed against its own
+figure, and the flow itself is given the fast figure. Every check carries a 5% derate, early and
+late, on cells and nets. A bank switch that moves within about 0.9 ns of the release at the slow
+corner still leaves up to 0.13 LSB on ``x``, which stands open in ``signoff/pending``
+(``trim_settling``).
 
 Figures
 -------

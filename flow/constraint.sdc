@@ -26,18 +26,19 @@ set_input_delay -clock clk -min 0.2 $reset_port
 # its hold, and every other register is held to its reset value until then.
 set_false_path -hold -from $reset_port
 
-# Group selections and trims change inside the reset pulse that follows the rising edge, and
-# must have settled before the x reset lets x go, since a trim switch that moves later puts its
-# charge on x. The phases testbench, with the kit cells' layout parasitics at each Liberty
-# corner's process, supply and temperature, releases the x reset 2.91 ns after this clock at the
-# slow corner, 1.91 ns at typical and 1.35 ns at the fast one. The flow, which has both corners
-# loaded, is given the fast figure.
-array set x_release {slow 2.9 fast 1.35 typical 1.9 flow 1.35}
+# Group selections and trims change inside the reset pulse that follows the rising edge, and the
+# offset trim's drivers must have switched the bank before the x reset lets x go, since a bank
+# switch that moves later puts its charge on x. The phases testbench, with the kit cells' layout
+# parasitics at each Liberty corner's process, supply and temperature, releases the x reset 3.05,
+# 2.00 and 1.41 ns after this clock at the slow, typical and fast corners, and the trim drivers
+# take 0.22, 0.16 and 0.13 ns of it. The flow, which has both corners loaded, is given the fast
+# figure.
+array set output_deadline {slow 2.83 fast 1.28 typical 1.84 flow 1.28}
 set corner flow
 if {[info exists ::env(HOKDROOP_CORNER)]} {
   set corner $::env(HOKDROOP_CORNER)
 }
-set_output_delay -clock clk -max [expr {8 - $x_release($corner)}] [all_outputs]
+set_output_delay -clock clk -max [expr {8 - $output_deadline($corner)}] [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
 set_timing_derate -early 0.95

@@ -23,12 +23,13 @@ xlonginv long vssa vssa vdda vdda long_b sky130_fd_sc_hd__inv_1
 xpulse ck long_b vssa vssa vdda vdda reset sky130_fd_sc_hd__and2_2
 
 * inputs open first, then the x reset, then the plate grounds, which must have emptied the plates
-* well before the x reset lets go; on the way out the grounds follow the x reset by two buffers
+* well before the x reset lets go; on the way out the grounds follow the x reset by one buffer
 xdelay1 reset vssa vssa vdda vdda delay1 sky130_fd_sc_hd__buf_1
 xdelay2 delay1 vssa vssa vdda vdda short sky130_fd_sc_hd__buf_1
-* the x reset closes a clkdlybuf later, once the thick-oxide rail switch has opened, and opens as early as before
+* the x reset closes a clkdlybuf later, once the thick-oxide rail switch has opened, and opens a buffer
+* after the pulse ends, which gives the trim words that time to reach the bank
 xprlate delay1 vssa vssa vdda vdda prlate sky130_fd_sc_hd__clkdlybuf4s25_1
-xprgate delay1 prlate vssa vssa vdda vdda prgate sky130_fd_sc_hd__and2_1
+xprgate short prlate vssa vssa vdda vdda prgate sky130_fd_sc_hd__and2_1
 xpr vdda vssa prgate pr drv_buf16
 xdelay3 short vssa vssa vdda vdda delayed sky130_fd_sc_hd__buf_1
 xdelay4 delayed vssa vssa vdda vdda later sky130_fd_sc_hd__buf_1
@@ -49,7 +50,7 @@ xmcal mcal vssa vssa vdda vdda mcal_b sky130_fd_sc_hd__inv_1
 xsr vdda vssa evaluate mcal_b sr_b drv_nand4
 xsrinv vdda vssa sr_b sr drv_inv16
 xsrinv2 vdda vssa sr_b sr drv_inv16
-xrf vdda vssa evaluate mcal rf drv_and16
+xrf vdda vssa evaluate mcal rf drv_and4
 xra vdda vssa evaluate ma ra_b drv_nand4
 xrb vdda vssa evaluate mb rb_b drv_nand4
 xrc vdda vssa evaluate mc rc_b drv_nand4
@@ -64,18 +65,20 @@ xdoneinv mdone vssa vssa vdda vdda run sky130_fd_sc_hd__inv_1
 xcalgate ck run vssa vssa vdda vdda ckcal sky130_fd_sc_hd__dlclkp_1
 
 * trim words and sink into the analog blocks
+* The offset bits' drivers grow with the bank's switches, so that a trim word from the logic settles
+* on the switch gates while the x reset still holds x.
 xt0 o0 vssa vssa vdda vdda t0 sky130_fd_sc_hd__buf_1
 xt1 o1 vssa vssa vdda vdda t1 sky130_fd_sc_hd__buf_1
-xt2 o2 vssa vssa vdda vdda t2 sky130_fd_sc_hd__buf_1
-xt3 o3 vssa vssa vdda vdda t3 sky130_fd_sc_hd__buf_1
-xt4 o4 vssa vssa vdda vdda t4 sky130_fd_sc_hd__buf_1
-xt5 o5 vssa vssa vdda vdda t5 sky130_fd_sc_hd__buf_1
+xt2 o2 vssa vssa vdda vdda t2 sky130_fd_sc_hd__buf_2
+xt3 o3 vssa vssa vdda vdda t3 sky130_fd_sc_hd__buf_2
+xt4 o4 vssa vssa vdda vdda t4 sky130_fd_sc_hd__buf_4
+xt5 o5 vssa vssa vdda vdda t5 sky130_fd_sc_hd__buf_4
 xtb0 o0 vssa vssa vdda vdda tb0 sky130_fd_sc_hd__inv_1
 xtb1 o1 vssa vssa vdda vdda tb1 sky130_fd_sc_hd__inv_1
-xtb2 o2 vssa vssa vdda vdda tb2 sky130_fd_sc_hd__inv_1
-xtb3 o3 vssa vssa vdda vdda tb3 sky130_fd_sc_hd__inv_1
-xtb4 o4 vssa vssa vdda vdda tb4 sky130_fd_sc_hd__inv_1
-xtb5 o5 vssa vssa vdda vdda tb5 sky130_fd_sc_hd__inv_1
+xtb2 o2 vssa vssa vdda vdda tb2 sky130_fd_sc_hd__inv_2
+xtb3 o3 vssa vssa vdda vdda tb3 sky130_fd_sc_hd__inv_2
+xtb4 o4 vssa vssa vdda vdda tb4 sky130_fd_sc_hd__inv_4
+xtb5 o5 vssa vssa vdda vdda tb5 sky130_fd_sc_hd__inv_4
 xr0 n0 vssa vssa vdda vdda r0 sky130_fd_sc_hd__buf_1
 xr1 n1 vssa vssa vdda vdda r1 sky130_fd_sc_hd__buf_1
 xr2 n2 vssa vssa vdda vdda r2 sky130_fd_sc_hd__buf_1

@@ -17,7 +17,7 @@ def devices(path):
 
 
 def test_driver_cells_present():
-    assert [path.stem for path in CELLS] == ["drv_and16", "drv_buf16", "drv_buf4", "drv_clkbuf4",
+    assert [path.stem for path in CELLS] == ["drv_and4", "drv_buf16", "drv_buf4", "drv_clkbuf4",
                                              "drv_inv16", "drv_nand2", "drv_nand4"]
 
 
@@ -42,7 +42,6 @@ def test_drive_matches_the_kit_cells():
     assert width(cells["drv_buf16"], "MN2") == pytest.approx(10.4)
     assert width(cells["drv_nand4"], "MNA") == pytest.approx(2.6)
     assert width(cells["drv_clkbuf4"], "MN2") == pytest.approx(1.68)
-    assert width(cells["drv_and16"], "MN") == pytest.approx(10.4)
 
 
 def test_pull_ups_keep_the_kit_cells_high_threshold_device():
