@@ -76,7 +76,7 @@ Reference and low rail unsettled at the capture edge at ss
    at ss. The pulse now comes from an own cell of six skewed inverters whose slow devices are 0.9 um
    long, so that their current follows mobility: the pulse lasts 1.66 ns at ss, 1.36 ns at tt and
    1.22 ns at ff. The plate grounds close two buffers and open one buffer earlier. The switches now
-   close about 3.6 ns after the clock at ss, and the divider testbench reads -0.033, 0.009 and 0.011
+   close about 3.6 ns after the clock at ss, and the divider testbench reads -0.038, 0.008 and 0.014
    LSB at ss, tt and ff (``signoff sim``), and a copy of it run by hand with 12 units against 1.44 V
    reads -0.010 LSB at ss (array extracted, kit cells with their layout parasitics). Because the
    cell's current follows mobility, the pulse is longest hot: at ss, 1.71 V and 100 C the divider
