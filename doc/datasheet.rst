@@ -458,9 +458,7 @@ Limits of this cut
 The comparator rail ripple exceeds 3.5 mV at ff and fs (4.07 and 4.64 mV), where calibration chooses
 span codes 3 and 2 and the change in the array's load after the largest moves of ``x`` discharges the
 rail before the regulator answers. The rail moves with the array's load by up to 8 mV between code 0
-and code 15 at ss, through the regulator's output resistance of 25 to 90 ohm. At ss that move, with
-the spread of the calibration's last decisions, holds comparator 15 at code 14 for several cycles
-after the upward full-scale step, so the step row misses there. At ss the array decides in 3.2 to
+and code 15 at ss, through the regulator's output resistance of 25 to 90 ohm. At ss the array decides in 3.2 to
 3.6 ns against 3 ns on the schematic, and the extracted array is 0.54 ns slower at tt. At ss and a
 1.40 V rail the plate comes within 0.1 LSB of the rail 0.25 ns before the capture edge. The model's
 calibration lands on other trims than the logic on transistors at tt, ff and fs, because it leaves
