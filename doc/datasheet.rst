@@ -57,9 +57,9 @@ Logic
    edge and encode them with single-bubble suppression. Every kit cell is simulated from its extracted
    layout.
    The calibration is SystemVerilog, run in ngspice through d_cosim. Through the stock OpenROAD flow on
-   sky130hd it becomes 1156 cells, routed with no violation, with 0.40 ns of setup slack at the slow
-   Liberty corner and 0.15 ns at the fast one under a 5% derate (flow bench of the clean-clone run of
-   ``.ci/run`` at commit 96fe17c, OpenSTA on the routed logic, doc/flow.rst).
+   sky130hd it becomes 1160 cells, routed with no violation, with 0.05 ns of setup slack at the slow
+   Liberty corner and 0.20 ns at the fast one under a 5% derate (flow bench of the clean-clone run of
+   ``.ci/run`` at commit 0f92789, OpenSTA on the routed logic, doc/flow.rst).
 
 Ports
 -----
@@ -191,7 +191,7 @@ reference on 14 units plus the half-step capacitor, against comparator 8, sets t
 
 The wake time and the final trims depend on the corner.
 
-.. list-table:: Wake-up at each corner, monitor testbench in the clean-clone run of ``.ci/run`` at commit 96fe17c
+.. list-table:: Wake-up at each corner, monitor testbench in the clean-clone run of ``.ci/run`` at commit 0f92789
    :header-rows: 1
 
    * - Corner
@@ -205,31 +205,31 @@ The wake time and the final trims depend on the corner.
      - 30
      - 10
      - 1
-     - 1.9 mV
+     - 2.0 mV
    * - ss
      - 989 ns
      - 26
      - 20
      - 0
-     - 0.6 mV
+     - 1.3 mV
    * - ff
      - 1012 ns
      - 22
      - 6
      - 3
-     - 4.0 mV
+     - 4.2 mV
    * - sf
-     - 804 ns
+     - 805 ns
      - 41
      - 14
      - 1
      - 0.2 mV
    * - fs
-     - 941 ns
-     - 7
-     - 21
+     - 813 ns
+     - 6
+     - 23
      - 2
-     - 2.8 mV
+     - 2.5 mV
 
 A search that ends on code 0 or 63 (the rail or the reference missing or out of range) restarts the
 calibration with ``valid`` low. A second move clamped at rail code 0 or 31, or a second round whose
@@ -272,7 +272,7 @@ trims with those of the RTL in Icarus for the same decisions. The rail's load re
 logic's settling waits are not modelled. The noise figures are estimates from .noise, because
 ngspice has no periodic noise analysis.
 
-.. list-table:: Model figures at each corner, from the model testbench in the clean-clone run of ``.ci/run`` at commit 96fe17c (model view)
+.. list-table:: Model figures at each corner, from the model testbench in the clean-clone run of ``.ci/run`` at commit 0f92789 (model view)
    :header-rows: 1
 
    * - Corner
@@ -285,44 +285,44 @@ ngspice has no periodic noise analysis.
    * - tt
      - 26, 13, 1
      - 0.05 LSB
-     - 0.17 LSB
-     - 0.15 LSB
-     - 3.95
-     - 12.5 uV, 34 uV
+     - 0.14 LSB
+     - 0.12 LSB
+     - 3.96
+     - 12.5 uV, 33 uV
    * - ss
      - 26, 21, 0
      - 0.17 LSB
-     - 0.41 LSB
-     - 0.05 LSB
-     - 3.84
-     - 11.2 uV, 27 uV
+     - 0.47 LSB
+     - 0.11 LSB
+     - 3.80
+     - 11.2 uV, 26 uV
    * - ff
      - 18, 10, 3
      - 0.29 LSB
-     - 0.35 LSB
-     - 0.07 LSB
-     - 3.77
-     - 14.7 uV, 53 uV
+     - 0.37 LSB
+     - 0.06 LSB
+     - 3.76
+     - 14.7 uV, 52 uV
    * - sf
-     - 38, 17, 1
+     - 39, 16, 1
      - 0.09 LSB
      - 0.19 LSB
-     - 0.09 LSB
-     - 3.92
-     - 12.5 uV, 32 uV
+     - 0.34 LSB
+     - 3.83
+     - 12.5 uV, 31 uV
    * - fs
      - 18, 8, 1
      - 0.11 LSB
-     - 0.42 LSB
-     - 0.16 LSB
-     - 3.88
-     - 12.5 uV, 40 uV
+     - 0.40 LSB
+     - 0.18 LSB
+     - 3.90
+     - 12.5 uV, 39 uV
 
 The calibration residual is the larger of the mid-scale error and the span error after calibration.
 Over 30 fixed-seed mismatch samples at tt, drawn from the measured sigma, the model's worst DNL is 0.53
-LSB, its worst INL 0.60 LSB, and every sample calibrates. At tt the testbench also runs the analog
+LSB, its worst INL 0.63 LSB, and every sample calibrates. At tt the testbench also runs the analog
 blocks on the model's trims over a ramp of 4.4 mV a conversion, read from the capture flip-flops, and
-the 15 transition levels lie 0.069 LSB RMS and 0.17 LSB at worst from the model's
+the 15 transition levels lie 0.10 LSB RMS and 0.19 LSB at worst from the model's
 (``model_agreement``). The model's trims are not those that the logic chooses on transistors in the
 monitor testbench at every corner (see the wake-up table), because the model leaves out the rail's load
 regulation and settling. The worst INL and mid-scale error over every trim set that the searches reach
@@ -337,9 +337,10 @@ When ``enable`` is low the clock is gated at its first cell and the logic is hel
 device's gate is pulled to ``vdda``, the bias, reference hold switch and tap string carry no current,
 and an NMOS holds ``vcmp`` at ground so that the comparator outputs do not float. ``vcmp`` takes about
 280 ns to discharge after ``enable`` falls, and the supply current settles after that. The power-down
-current is 0.020 uA at tt and 27 C with the clock running: 0.018 uA measured on the analog blocks and
-kit cells, and 0.0020 uA of the calibration logic's leakage, which is the flow's estimate because
-d_cosim draws no supply current. That figure is ``vdda`` alone: with ``enable`` low the rail switch
+current is 0.020 uA at tt and 27 C with the clock running: 0.017 uA measured on the analog blocks and
+kit cells, 0.0020 uA of the calibration logic's leakage, which is the flow's estimate because d_cosim
+draws no supply current, and 0.0007 uA of the encoder check's estimate for the encoder, output
+register and output buffers. That figure is ``vdda`` alone: with ``enable`` low the rail switch
 stays on, and the rail still feeds ``vref`` through the off reference switch, 5.3 uA at tt and 114 uA
 at ff, 100 C and a 1.96 V rail, so the reference source and the rail's sleep current must allow for
 it. Every enable starts a full calibration, and the trims are not kept across power-down. The trims
@@ -363,8 +364,8 @@ Reference
 
 Analog supply
    ``vdda`` is fed through 0.2 ohm onto 270 pF of on-chip MIM decoupling (150 units of cap_mim_m3_1,
-   30 by 30 um) beside the block. The analog supply power at 125 MS/s is 2.42 mW at tt, 2.43 mW with
-   the logic's estimate.
+   30 by 30 um) beside the block. The analog supply power at 125 MS/s is 2.51 mW at tt, 2.55 mW with
+   the estimates for the logic and the encoder.
 
 Monitored rail
    ``vrail`` is driven through 5 ohm. The rail supplies the plate charge of 10 units each cycle, about
@@ -410,7 +411,7 @@ supply from the encoder check on the kit cells at tt with a new code every cycle
 cells with the expected codes and with the logic model on every thermometer code, every single bubble
 and 48 seeded patterns of several bubbles, and the project's tests compare the two netlists' functions
 on all 32768 inputs. Both estimates were made at tt and are added unchanged at the other corners.
-In calibration the logic draws about 1.0 mW (estimate), for about 850 ns after each enable. The
+In calibration the logic draws about 0.93 mW (estimate), for about 850 ns after each enable. The
 200 MS/s run serves only the step row, so the monitor testbench calibrates and steps there and reads no
 ramp.
 
@@ -420,8 +421,8 @@ Plots
 .. figure:: transfer.png
 
    Transfer after calibration, from the ramp of 2.24 mV a conversion in the monitor testbench at tt.
-   Clean-clone run of ``.ci/run`` at commit 96fe17c, comparator array extracted, other blocks
-   schematic.
+   Clean-clone run of ``.ci/run`` at commit 0f92789, comparator array and kit cells extracted, other
+   blocks schematic.
 
 .. figure:: inl.png
 
@@ -455,13 +456,18 @@ Plots
 Limits of this cut
 ------------------
 
-The comparator rail ripple exceeds 3.5 mV at ff and fs (4.07 and 4.64 mV), where calibration chooses
-span codes 3 and 2 and the change in the array's load after the largest moves of ``x`` discharges the
-rail before the regulator answers. The rail moves with the array's load by up to 8 mV between code 0
-and code 15 at ss, through the regulator's output resistance of 25 to 90 ohm. At ss the array decides in 3.2 to
-3.6 ns against 3 ns on the schematic, and the extracted array is 0.54 ns slower at tt. At ss and a
-1.40 V rail the plate comes within 0.1 LSB of the rail 0.25 ns before the capture edge. The model's
-calibration lands on other trims than the logic on transistors at tt, ff and fs, because it leaves
-out the rail's load regulation. In power-down the rail feeds ``vref`` through the off reference
-switch (5.3 uA at tt, 114 uA at ff, 100 C and a 1.96 V rail), so power-down holds a DC path from the
-rail. Only the comparator array is drawn. These items stand in ``signoff/pending``.
+The comparator rail ripple exceeds 3.5 mV at ff and fs (3.82 and 4.72 mV), where calibration chooses
+span codes 3 and 2 and the change in the array's load after the largest moves of ``x`` discharges
+the rail before the regulator answers. The rail moves with the array's load by up to 8 mV between
+code 0 and code 15 at ss, through the regulator's output resistance of 25 to 90 ohm. At ss the array
+decides in 3.2 to 3.6 ns against 3 ns on the schematic, and the extracted array is 0.54 ns slower at
+tt. At ss and a 1.40 V rail the plate comes within 0.1 LSB of the rail 0.25 ns before the capture
+edge. The model's calibration lands on other trims than the logic on transistors at every corner,
+because it leaves out the rail's load regulation. In power-down the rail feeds ``vref`` through the
+off reference switch (5.3 uA at tt, 114 uA at ff, 100 C and a 1.96 V rail), so power-down holds a DC
+path from the rail. Of the crossings (``make crossings``, in the document Crossings), ss at 1.71 V
+and 100 C, where the reset pulse is longest, reads -0.062 LSB between the divider's modes and a
+regulator start-up of 310 ns, and at ff, 1.71 V and 100 C the regulator settles 48 mV below rail
+code 31's design value. A trim word whose bank switches less than about 1 ns before the x reset lets
+go leaves up to 0.13 LSB on ``x`` at the slow Liberty corner. Only the comparator array is drawn.
+These items stand in ``signoff/pending``.

@@ -331,9 +331,10 @@ and the divider that stand open in ``signoff/pending``. R31 and R32 are covered 
        within 120 minutes.
      - serious
      - Simulation spent where a row needs it (the levers below).
-     - clean-clone run of ``.ci/run`` at commit 96fe17c: 41 minutes of wall time and 222 CPU minutes
-       on 8 cores, with each part's minutes in the README; a monitor run at 125 MS/s takes 32 to 35
-       minutes against 57 to 69. Open, listed (``ci_time``), since 222 CPU minutes is above both the
+     - clean-clone run of ``.ci/run`` at commit 0f92789, with the kit cells simulated from their
+       extracted layouts: 45 minutes of wall time and 290 CPU minutes on 8 cores (222 at commit
+       96fe17c), with each part's minutes in the README; a monitor run at 125 MS/s takes 36 to 39
+       minutes against 57 to 69. Open, listed (``ci_time``), since 290 CPU minutes is above both the
        150 and the 200 that a 2-core machine can finish within 120 minutes.
    * - R32
      - The last decisions of each search are taken within a comparator's resolution, so the trims

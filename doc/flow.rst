@@ -57,7 +57,7 @@ Figures
 -------
 
 The figures below come from the flow bench (``make -s flow``) of the clean-clone run of ``.ci/run``
-at commit 05d528c. Slack, power and leakage are OpenSTA estimates on the flow's single extraction
+at commit 0f92789. Slack, power and leakage are OpenSTA estimates on the flow's single extraction
 corner, which is neither the maximum nor the minimum RC corner.
 
 .. list-table::
@@ -68,12 +68,12 @@ corner, which is neither the maximum nor the minimum RC corner.
      - Fast
      - Typical
    * - setup slack (``setup_slack_ns``)
-     - 0.402 ns
-     - 0.146 ns
+     - 0.047 ns
+     - 0.195 ns
      -
    * - hold slack (``hold_slack_ns``)
-     - 0.642 ns
-     - 0.163 ns
+     - 0.638 ns
+     - 0.162 ns
      -
    * - detailed-route and antenna violations (``route_violations``)
      - 0
@@ -82,7 +82,7 @@ corner, which is neither the maximum nor the minimum RC corner.
    * - power in calibration (``power_calibration_uw``)
      -
      -
-     - 990 uW
+     - 930 uW
    * - power after valid (``power_valid_uw``)
      -
      -
@@ -92,14 +92,12 @@ corner, which is neither the maximum nor the minimum RC corner.
      -
      - 0.0020 uA
    * - standard cells (``cells``)
-     - 1156
+     - 1160
      -
      -
 
-The bench prints the worse of the two corners for each slack. At the slow corner the worst
-path is the secant step from the registered codes into ``quotient``, which is looked up in a
-table built at elaboration. At the fast corner it is a trim output against the end of the reset
-pulse.
+The bench prints the worse of the two corners for each slack. At both corners the worst setup
+path is a trim output (``trim_offset[2]``) against its deadline before the x reset's release.
 
 The rail move is spread over three cycles so that each register-to-register path fits one
 period at the slow corner. The cycle that ends the end-point searches registers the secant step,

@@ -221,7 +221,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the datasheet's plots from a run of the monitor configuration")
     parser.add_argument("run", help="the configuration's signoff folder, e.g. build/signoff/hokdroop")
     parser.add_argument("--run-name", required=True, help="how the captions name the run")
-    parser.add_argument("--view", default="array extracted, other blocks schematic")
+    parser.add_argument("--view", default="array and kit cells extracted, other blocks schematic")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)

@@ -46,11 +46,13 @@ def test_worst_limit_view_and_status(case):
     result = run(case)
     assert result.returncode == 0, result.stderr
     table = rows(result.stdout)
-    assert table["gain"] == ["at most 2 dB", "1.75 dB", "ss", "extracted core, other blocks schematic", "met"]
+    assert table["gain"] == ["at most 2 dB", "1.75 dB", "ss", "extracted core and kit cells, other blocks schematic",
+                             "met"]
     assert table["offset"][1:3] == ["-0.8 LSB", "tt"]
     assert table["mismatch"][1:4] == ["0.45 LSB", "tt, sample 2", "schematic"]
-    assert table["fast"][1:] == ["2.5 dB", "tt, fclk=2e8", "extracted core, other blocks schematic",
+    assert table["fast"][1:] == ["2.5 dB", "tt, fclk=2e8", "extracted core and kit cells, other blocks schematic",
                                  "missed at tt (stretch)"]
+    assert table["delay"][3:] == ["extracted kit cells", "met"]
     assert table["logic_bench"][3:] == ["RTL", "met"]
     assert table["model_agreement"][1:] == ["not measured in this run", "—", "—", "not measured in this run"]
     assert table["model_enob"][-1] == "not measured in this run (stretch)"
@@ -88,6 +90,13 @@ def test_rst_and_readme(case):
     assert "old table" not in text
     assert text.endswith("<!-- end of results table -->\n\nRunning it.\n")
     assert rows(text)["gain"][1] == "1.75 dB"
+
+
+def test_configured_deck_without_kit_cells_fails(case):
+    replace(case / "signoff/demo.toml", 'parasitics = "c"\n', "")
+    result = run(case)
+    assert result.returncode != 0
+    assert "no view is known" in result.stderr
 
 
 def test_missing_values_file_fails(case):

@@ -48,6 +48,15 @@ reason = "typical only"
 about = "gain error at 200 MHz"
 
 [[spec]]
+name = "delay"
+figure = "buffers.delay_ps"
+max = 200
+unit = "ps"
+corners = ["tt"]
+reason = "typical only"
+about = "delay of two buffers"
+
+[[spec]]
 name = "logic_bench"
 figure = "logic.failures"
 max = 0

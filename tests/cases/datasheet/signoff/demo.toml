@@ -20,3 +20,12 @@ deck = "benches/bias.sp"
 name = "logic"
 command = "make -s logic"
 no_corners = "a logic simulation"
+
+[[cell]]
+name = "sky130_fd_sc_hd__buf_1"
+parasitics = "c"
+schematic = ""
+
+[[bench]]
+name = "buffers"
+deck = "benches/buffers.sp"
