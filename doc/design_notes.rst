@@ -358,6 +358,13 @@ Logic model delays from the bare kit cells
    code pins. The encoder check's supply estimate rose from 16.5 to 32.6 uW, since the wiring of
    the kit cells now switches with them.
 
+Results table refused a testbench of kit cells alone
+   Once the kit cells were named with their extracted layouts, signoff marked the encoder check's
+   netlist "configured", since that deck holds kit cells and no schematic of the project's, and the
+   results table script knew that mark only for command benches, so ``make datasheet`` refused the
+   clean-clone run at commit 0f92789. A deck's view now names the kit cells wherever it instantiates
+   one that the configuration extracts, and a configured deck without them still stops the script.
+
 Command runs without the kit's start-up file
    The model testbench runs ngspice itself, and its first divider deck stopped on the native
    nfet_03v3_nvt ("could not find a valid modelname"), because signoff writes its .spiceinit only
